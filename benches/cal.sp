@@ -1,0 +1,52 @@
+cal: whole amplifier from power-up, start-up search in d_cosim
+* ---------------------------------------------------------------------------
+* cal.sp   whole amplifier, search in d_cosim, power after settling
+* ---------------------------------------------------------------------------
+
+.include cells/lastune.spice
+.param per=409.836p
+.option method=gear reltol=1e-4
+
+.include benches/supply.inc
+
+* ---------------------------------------------------------------------------
+* RF and enable through 50 ohm
+* ---------------------------------------------------------------------------
+vsrc_rf   rf_src  0      pulse(0 {vdd} 10n 30p 30p {per/2-30p} {per})
+rsrc_rf   rf_src  rf_in  50
+ven       en_src  0      pwl(0 0 30n 0 30.03n {vdd})
+ren       en_src  en     50
+
+* ---------------------------------------------------------------------------
+* Amplifier and load
+* ---------------------------------------------------------------------------
+xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
++ clk_d rst_n_d en_d rf_on_d better_d
++ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0 lastune
+vsense_load rf_out load 0
+rload     load    0      50
+cdone     done    0      20f
+
+.include benches/search.inc
+* signoff fills in $ROOT in the deck only, so the model stays here
+.model hill_climb_model d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/hill_climb_cosim.vvp"]
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
++ v(code3) v(code2) v(code1) v(code0) v(done)
++ v(xdut.xcore.xhp.bias) v(xdut.det)
+tran 2p 730n
+meas tran bias_v avg v(xdut.xcore.xhp.bias) from=700n to=730n
+meas tran det_v avg v(xdut.det) from=700n to=730n
+wrdata cal.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
++ v(code3) v(code2) v(code1) v(code0) v(done)
+.endc
+.end

@@ -1,0 +1,83 @@
+offset bench
+* ---------------------------------------------------------------------------
+* offset.sp   input-referred offset of track-and-hold pair and comparator
+* ---------------------------------------------------------------------------
+
+.param level = {0.58*vdd}
+.param delta = 0
+.option reltol=1e-4
+
+.subckt logic_buffer in out vdd vss
+XMp1  mid in  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMn1  mid in  vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMp2  out mid vdd vdd sg13_lv_pmos w=2u   l=0.13u
+XMn2  out mid vss vss sg13_lv_nmos w=1u   l=0.13u
+.ends logic_buffer
+
+* Supply and package
+Vsupply  supply 0     {vdd}
+Rpackage supply pkg   0.2
+Lpackage pkg    vdd   1n
+Cdecap   vdd    0     10p                  $ estimate, on-chip decoupling
+
+* Detector output
+* The source steps by delta between the two samples, behind the detector's own filter.
+Vlevel   level_in 0   pwl(0 {level} 16n {level} 17n {level+delta})
+Rfollow  level_in hold 1.5k                $ follower and first filter resistor
+Chold    hold   0     2p                   $ follower hold and middle filter caps
+Rfilter  hold   det   500
+Cfilter  det    0     2p
+
+* Logic controls at 100 MHz
+Vbest    best_in   0  pulse(0 {vdd} 5n  50p 50p 10n 200n)
+Vnow     now_in    0  pulse(0 {vdd} 35n 50p 50p 10n 200n)
+Vstrobe  strobe_in 0  pulse(0 {vdd} 50n 50p 50p 10n 200n)
+Vhigh    high 0 {vdd}
+Xbufbest   best_in   track_best vdd 0 logic_buffer
+Xbufnow    now_in    track_now  vdd 0 logic_buffer
+Xbufstrobe strobe_in strobe     vdd 0 logic_buffer
+Xbuftrim3  high trim3 vdd 0 logic_buffer
+Xbuftrim2  0    trim2 vdd 0 logic_buffer
+Xbuftrim1  0    trim1 vdd 0 logic_buffer
+Xbuftrim0  0    trim0 vdd 0 logic_buffer
+
+* Track-and-hold pair and comparator
+Xhold    det track_best track_now best now vdd 0 pa_track_hold
+Xcompare now best strobe trim3 trim2 trim1 trim0 better vdd 0 pa_comparator
+XMloadp  better_in better vdd vdd sg13_lv_pmos w=1u   l=0.13u    $ logic input
+XMloadn  better_in better 0   0   sg13_lv_nmos w=0.5u l=0.13u
+
+* Both holds start at the level that an earlier code left on them.
+.ic v(best)={level} v(now)={level}
+
+.control
+set num_threads=1
+save v(better) v(vdd) v(best)
+
+* Bisection on the step between the two samples
+set low  = -0.02
+set high =  0.02
+repeat 9
+  let middle = ($low + $high)/2
+  set middle = "$&middle"
+  alterparam delta = $middle
+  reset
+  tran 50p 66n
+  meas tran decision find v(better) at=65n
+  meas tran supply   find v(vdd)    at=65n
+  if decision > supply/2
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+let offset_mv = ($low + $high)/2*1e3
+print offset_mv
+
+* Droop of the best-so-far hold over 33 ns
+meas tran best_start find v(best) at=16n
+meas tran best_end   find v(best) at=49n
+let droop_mv = (best_end - best_start)*1e3
+print droop_mv
+.endc
+.end

@@ -1,0 +1,57 @@
+stab: drive removed into a 3:1 load, ringing after the switches turn off
+* ---------------------------------------------------------------------------
+* stab.sp   RF input stopped with en high, 3:1 VSWR load
+* ---------------------------------------------------------------------------
+
+.include cells/lastune.spice
+.param per=409.836p code=8 vswr_phase=0
+.option method=gear reltol=1e-4
+
+.include benches/supply.inc
+.include benches/fixed_code.inc
+
+* ---------------------------------------------------------------------------
+* 3:1 load at vswr_phase
+* ---------------------------------------------------------------------------
+* Gamma is 0.5 at the given angle. The reactance is an inductor or a
+* capacitor at 2.44 GHz, and the unused one is made negligible.
+.param gre={0.5*cos(vswr_phase*pi/180)} gim={0.5*sin(vswr_phase*pi/180)}
+.param den={(1-gre)*(1-gre)+gim*gim}
+.param rl={50*(1-gre*gre-gim*gim)/den} xl={50*2*gim/den}
+.param w0={2*pi*2.44e9}
+vsense_load rf_out la 0
+rload     la      lb     {rl}
+lload     lb      lc     {xl > 0 ? xl/w0 : 1f}
+cload     lc      0      {xl < 0 ? -1/(w0*xl) : 1}
+
+* ---------------------------------------------------------------------------
+* RF stops just after an edge, en stays high
+* ---------------------------------------------------------------------------
+vsrc_rf   rf_src  0      pulse(0 {vdd} 10n 30p 30p {per/2-30p} {per} 400)
+rsrc_rf   rf_src  rf_in  50
+ven       en_src  0      pwl(0 0 5n 0 5.03n {vdd})
+ren       en_src  en     50
+
+xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
++ clk_d rst_n_d en_d rf_on_d better_d
++ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0 lastune
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* The input stops after 400 periods (173.9 ns). The early window holds the
+* turn-off transient, the late one what is left 30 ns later.
+.control
+set num_threads=1
+save v(xdut.drain_p) v(xdut.drain_n) v(xdut.gate_p) v(xdut.gate_n)
+tran 2p 230n
+let vdiff=v(xdut.drain_p)-v(xdut.drain_n)
+meas tran early_pp pp vdiff from=174n to=184n
+meas tran late_pp pp vdiff from=214n to=224n
+meas tran gate_p_end max v(xdut.gate_p) from=214n to=224n
+meas tran gate_n_end max v(xdut.gate_n) from=214n to=224n
+let ring_ratio=late_pp/early_pp
+print ring_ratio
+.endc
+.end

@@ -1,0 +1,58 @@
+startup: supply ramp with the drive on, bias and output settling
+* ---------------------------------------------------------------------------
+* startup.sp   power-up to bootstrapped gate and output settled
+* ---------------------------------------------------------------------------
+
+.include cells/lastune.spice
+.param per=409.836p code=8
+.option method=gear reltol=1e-4
+
+.include benches/supply.inc
+.include benches/fixed_code.inc
+
+vsrc_rf   rf_src  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
+rsrc_rf   rf_src  rf_in  50
+ven       en_src  0      pwl(0 0 5n {vdd})
+ren       en_src  en     50
+
+xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
++ clk_d rst_n_d en_d rf_on_d better_d
++ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0 lastune
+vsense_load rf_out load 0
+rload     load    0      50
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* Settled means the gate within 2 % and the output swing within 0.2 dB of
+* their values at 300 ns. The swing is taken in 5 ns windows.
+.control
+set num_threads=1
+save v(xdut.xcore.xhp.bias) v(rf_out)
+tran 2p 320n
+meas tran bias_end avg v(xdut.xcore.xhp.bias) from=290n to=310n
+meas tran out_end pp v(rf_out) from=300n to=310n
+let band=0.02*bias_end
+let bias_err=abs(v(xdut.xcore.xhp.bias)-bias_end)
+meas tran bias_ns when bias_err=$&band fall=last
+let out_lo=out_end*0.9772
+let out_hi=out_end*1.0233
+let settle=0
+let t=0
+while t lt 295e-9
+  let t1=t+5e-9
+  meas tran swing pp v(rf_out) from=$&t to=$&t1
+  if (swing lt out_lo) or (swing gt out_hi)
+    let settle=t1
+  end
+  let t=t+5e-9
+end
+if bias_ns gt settle
+  let settle=bias_ns
+end
+let settle_ns=1e9*settle
+let bias_v=bias_end
+print settle_ns bias_v
+.endc
+.end

@@ -1,0 +1,97 @@
+* ---------------------------------------------------------------------------
+* pa_comparator.spice   StrongARM latch with offset trim and SR latch
+* ---------------------------------------------------------------------------
+
+.subckt pa_comparator inp inn strobe trim3 trim2 trim1 trim0 better vdd vss
+
+* ---------------------------------------------------------------------------
+* StrongARM latch
+* ---------------------------------------------------------------------------
+
+* Input pair and tail
+XMtail    tail  strobe vss  vss sg13_lv_nmos w=4u    l=0.13u
+XMinp     left  inp    tail vss sg13_lv_nmos w=12u   l=0.5u  ng=4        $ 6 um2 for about 2 mV sigma
+XMinn     right inn    tail vss sg13_lv_nmos w=12u   l=0.5u  ng=4
+
+* Regeneration
+XMcrossnl outl  outr   left vss sg13_lv_nmos w=2u    l=0.13u
+XMcrossnr outr  outl   right vss sg13_lv_nmos w=2u   l=0.13u
+XMcrosspl outl  outr   vdd  vdd sg13_lv_pmos w=2u    l=0.13u
+XMcrosspr outr  outl   vdd  vdd sg13_lv_pmos w=2u    l=0.13u
+
+* Precharge
+* The tail is precharged too. Left floating, it couples a step on one hold into the other through the input pair.
+XMprel    left  strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
+XMprer    right strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
+XMpreol   outl  strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
+XMpreor   outr  strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
+XMpretail tail  strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
+
+* ---------------------------------------------------------------------------
+* Offset trim
+* ---------------------------------------------------------------------------
+
+* Each unit adds 2.75 % to one input's width, about 2 mV at the input. The inn side gets the
+* binary-weighted units and the inp side a fixed eight, so code 8 is balanced. The inp side also
+* carries the seven units that are never switched on, to match the drain loads.
+* Every unit source is precharged with the latch. Left floating, an off unit ends each strobe in a
+* different state and takes charge from its hold.
+
+* Switched units on inn
+XMtrimn0  right inn    srcn0 vss sg13_lv_nmos w=0.33u l=0.5u  ng=1      $ one unit
+XMtrimn1  right inn    srcn1 vss sg13_lv_nmos w=0.66u l=0.5u  ng=2
+XMtrimn2  right inn    srcn2 vss sg13_lv_nmos w=1.32u l=0.5u  ng=4
+XMtrimn3  right inn    srcn3 vss sg13_lv_nmos w=2.64u l=0.5u  ng=8
+XMswn0    srcn0 trim0  tail  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMswn1    srcn1 trim1  tail  vss sg13_lv_nmos w=0.6u  l=0.13u ng=2
+XMswn2    srcn2 trim2  tail  vss sg13_lv_nmos w=1.2u  l=0.13u ng=4
+XMswn3    srcn3 trim3  tail  vss sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XMpren0   srcn0 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+XMpren1   srcn1 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+XMpren2   srcn2 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+XMpren3   srcn3 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+
+* Fixed units on inp
+XMtrimp0  left  inp    srcp0 vss sg13_lv_nmos w=0.33u l=0.5u  ng=1
+XMtrimp1  left  inp    srcp1 vss sg13_lv_nmos w=0.66u l=0.5u  ng=2
+XMtrimp2  left  inp    srcp2 vss sg13_lv_nmos w=1.32u l=0.5u  ng=4
+XMtrimp3  left  inp    srcp3 vss sg13_lv_nmos w=2.64u l=0.5u  ng=8
+XMswp0    srcp0 vss    tail  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMswp1    srcp1 vss    tail  vss sg13_lv_nmos w=0.6u  l=0.13u ng=2
+XMswp2    srcp2 vss    tail  vss sg13_lv_nmos w=1.2u  l=0.13u ng=4
+XMswp3    srcp3 vdd    tail  vss sg13_lv_nmos w=2.4u  l=0.13u ng=8
+XMprep0   srcp0 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+XMprep1   srcp1 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+XMprep2   srcp2 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+XMprep3   srcp3 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
+
+* ---------------------------------------------------------------------------
+* SR latch
+* ---------------------------------------------------------------------------
+
+* Output inverters
+* The latch is driven through inverters because its own gate loads change with its state.
+XMinvlp   set   outl  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMinvln   set   outl  vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMinvrp   reset outr  vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMinvrn   reset outr  vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* NOR pair
+* set rises when inp wins, which sets better.
+XMsetp1   setm     reset    vdd  vdd sg13_lv_pmos w=2u   l=0.13u
+XMsetp2   better   better_b setm vdd sg13_lv_pmos w=2u   l=0.13u
+XMsetn1   better   reset    vss  vss sg13_lv_nmos w=0.5u l=0.13u
+XMsetn2   better   better_b vss  vss sg13_lv_nmos w=0.5u l=0.13u
+XMrstp1   rstm     set      vdd  vdd sg13_lv_pmos w=2u   l=0.13u
+XMrstp2   better_b better   rstm vdd sg13_lv_pmos w=2u   l=0.13u
+XMrstn1   better_b set      vss  vss sg13_lv_nmos w=0.5u l=0.13u
+XMrstn2   better_b better   vss  vss sg13_lv_nmos w=0.5u l=0.13u
+
+* Wire loads
+Cwleft    left  vss  2f                                                 $ estimate
+Cwright   right vss  2f                                                 $ estimate
+Cwoutl    outl  vss  3f                                                 $ estimate
+Cwoutr    outr  vss  3f                                                 $ estimate
+Cwbetter  better vss 5f                                                 $ estimate, to the logic buffer
+
+.ends pa_comparator

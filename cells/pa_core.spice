@@ -1,0 +1,111 @@
+* ---------------------------------------------------------------------------
+* pa_core.spice   switch pair, bootstrapped cascodes, 4-bit bank
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* One half: lv switch under a self-biased hv cascode
+* ---------------------------------------------------------------------------
+.subckt pa_half gate drain vdd boost vss
+* switch and cascode
+XMSW  mid  gate vss vss  sg13_lv_nmos w=320u l=0.13u ng=64   ; 3.1 ohm at ss 85 C, 5 um fingers
+XMCAS drain bias mid mid sg13_hv_nmos w=640u l=0.45u ng=64   ; 5.5 ohm at 1.5 V gate, ss 85 C, few wide fingers for extraction
+
+* isolated p-well of the cascode, body at its source
+XISO  mid vdd vss        isolbox w=80u l=16u                 ; p-well to deep n-well and n-well to substrate
+
+* bootstrap rectifier from the cascode's own drain
+XDPK  drain peak         dpantenna w=16u l=16u               ; p+/n-well, 0.7 kohm of series resistance at this area
+XCPK  peak vss           cap_cmim w=20u l=20u                ; 0.6 pF hold, droops 2 % between crests
+CPKS  peak vss           60f                                 ; plate to substrate, estimate
+XRTOP peak bias vss      rppd w=0.5u l=46u                   ; 24 kohm, divider to the gate
+XRBOT bias vdd vss       rppd w=0.5u l=46u                   ; 24 kohm to vdd
+XRPMP bias boost vss     rppd w=0.5u l=46u                   ; 24 kohm to the start-up pump, gate near 1.5 vdd before the drain swings
+XCG   bias vss           cap_cmim w=52u l=52u                ; 4 pF, holds the gate against the source's swing
+CCGS  bias vss           400f                                ; plate to substrate, estimate
+* alpha comes from the cascode's own gate-drain overlap, near 0.05
+
+* wiring, estimate
+CWD   drain vss          40f
+CWM   mid vss            30f
+.ends pa_half
+
+* ---------------------------------------------------------------------------
+* Bank bit: cap, series hv switch, cap
+* ---------------------------------------------------------------------------
+* The unit is 67 fF series and 100 fF to ground on each side, so the off
+* switch node swings at 0.4 of the drain. The bit is differential, so its
+* charging current returns through the on switch against the tank current.
+.subckt pa_bit drain_p drain_n bit bitb vss
+XCUP  drain_p sp         cap_cmim w=6.6u l=6.6u              ; 67 fF series unit
+XCUN  drain_n sn         cap_cmim w=6.6u l=6.6u
+XCSP  sp vss             cap_cmim w=8.1u l=8.1u              ; 100 fF divider leg, off switch cap adds to it
+XCSN  sn vss             cap_cmim w=8.1u l=8.1u
+CPLP  sp vss             7f                                  ; plate to substrate, estimate
+CPLN  sn vss             7f
+XMS   sp bit sn vss      sg13_hv_nmos w=24u l=0.45u ng=4     ; Q near 12 at tt with the gate at vdd
+XRBP  bitb sp vss        rppd w=0.5u l=100u                  ; 52 kohm, nodes at vss when on, at vdd when off
+XRBN  bitb sn vss        rppd w=0.5u l=100u
+.ends pa_bit
+
+* ---------------------------------------------------------------------------
+* Bank: four binary-weighted bits, units repeated
+* ---------------------------------------------------------------------------
+.subckt pa_bank drain_p drain_n code3 code2 code1 code0 vdd vss
+XI0   code0 b0 vdd vss   pa_core_inv
+XI1   code1 b1 vdd vss   pa_core_inv
+XI2   code2 b2 vdd vss   pa_core_inv
+XI3   code3 b3 vdd vss   pa_core_inv
+
+XB0   drain_p drain_n code0 b0 vss pa_bit
+XB1A  drain_p drain_n code1 b1 vss pa_bit
+XB1B  drain_p drain_n code1 b1 vss pa_bit
+XB2A  drain_p drain_n code2 b2 vss pa_bit
+XB2B  drain_p drain_n code2 b2 vss pa_bit
+XB2C  drain_p drain_n code2 b2 vss pa_bit
+XB2D  drain_p drain_n code2 b2 vss pa_bit
+XB3A  drain_p drain_n code3 b3 vss pa_bit
+XB3B  drain_p drain_n code3 b3 vss pa_bit
+XB3C  drain_p drain_n code3 b3 vss pa_bit
+XB3D  drain_p drain_n code3 b3 vss pa_bit
+XB3E  drain_p drain_n code3 b3 vss pa_bit
+XB3F  drain_p drain_n code3 b3 vss pa_bit
+XB3G  drain_p drain_n code3 b3 vss pa_bit
+XB3H  drain_p drain_n code3 b3 vss pa_bit
+.ends pa_bank
+
+.subckt pa_core_inv in out vdd vss
+XMP   out in vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMN   out in vss vss     sg13_lv_nmos w=0.5u l=0.13u
+.ends pa_core_inv
+
+* ---------------------------------------------------------------------------
+* Start-up pump: cross-coupled doubler on the switch gate drive
+* ---------------------------------------------------------------------------
+* The drain bootstrap alone cannot leave the state with the gate at vdd,
+* where the drain peaks below vdd plus the diode's 0.75 V. The doubler
+* puts 2 vdd behind the bias dividers. It stops with the drive.
+.subckt pa_pump phase_a phase_b boost vdd vss
+XCPA  phase_a pa         cap_cmim w=10u l=10u                ; 0.15 pF, 2.7 kohm source at 2.44 GHz
+XCPB  phase_b pb         cap_cmim w=10u l=10u
+XMNA  vdd pb pa pa       sg13_lv_nmos w=2u l=0.13u           ; lv in its own p-well, no terminal pair sees more than vdd
+XMNB  vdd pa pb pb       sg13_lv_nmos w=2u l=0.13u
+* The nmos bodies sit at their sources in isolated p-wells under a deep
+* n-well at boost. The kit's isolation diodes stall the transient at
+* power-up, so their junctions are held as capacitance, estimate.
+CISA  pa boost           10f
+CISB  pb boost           10f
+CISS  boost vss          15f
+XMPA  boost pb pa boost  sg13_hv_pmos w=12u l=0.45u ng=2
+XMPB  boost pa pb boost  sg13_hv_pmos w=12u l=0.45u ng=2
+XCBO  boost vss          cap_cmim w=26u l=26u                ; 1 pF output hold
+.ends pa_pump
+
+* ---------------------------------------------------------------------------
+* Core
+* ---------------------------------------------------------------------------
+.subckt pa_core gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd vss
+XPMP  gate_p gate_n boost vdd vss pa_pump
+XHP   gate_p drain_p vdd boost vss pa_half
+XHN   gate_n drain_n vdd boost vss pa_half
+XBANK drain_p drain_n code3 code2 code1 code0 vdd vss pa_bank
+.ends pa_core

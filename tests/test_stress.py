@@ -1,0 +1,135 @@
+# ---------------------------------------------------------------------------
+# test_stress.py   device enumeration and peak ratio of the stress check
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from lastune import stress
+from lastune.stress import Device, StressError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "stress_tiny"
+
+
+@pytest.fixture
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.temp 27\n.param vdd=1.2\n.param lspread=1.0\n")
+    return path
+
+
+def build(header, tmp_path, deck=CASE / "deck.sp"):
+    return stress.build(deck, header, CASE / "cells.spice", ROOT, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Enumeration
+# ---------------------------------------------------------------------------
+
+def test_devices_and_hierarchical_nodes(header, tmp_path):
+    _, devices, _ = build(header, tmp_path)
+    found = {device.path: (device.cell, device.nodes) for device in devices}
+    assert found == {
+        "xtop.xleaf_p.xm1": ("sg13_lv_nmos", {"d": "vdd", "g": "in", "s": "xtop.xleaf_p.mid", "b": "0"}),
+        "xtop.xleaf_p.xm2": ("sg13_hv_nmos", {"d": "xtop.xleaf_p.mid", "g": "vbias", "s": "0", "b": "0"}),
+        "xtop.xleaf_p.xc1": ("cap_cmim", {"plus": "vdd", "minus": "0"}),
+        "xtop.xleaf_n.xm1": ("sg13_lv_nmos", {"d": "drain_n", "g": "in", "s": "xtop.xleaf_n.mid", "b": "0"}),
+        "xtop.xleaf_n.xm2": ("sg13_hv_nmos", {"d": "xtop.xleaf_n.mid", "g": "vbias", "s": "0", "b": "0"}),
+        "xtop.xleaf_n.xc1": ("cap_cmim", {"plus": "drain_n", "minus": "0"}),
+        "xtop.xms": ("sg13_lv_pmos", {"d": "vdd", "g": "drain_n", "s": "0", "b": "0"}),
+    }
+
+
+def test_run_deck(header, tmp_path):
+    text, _, found = build(header, tmp_path)
+    lines = text.splitlines()
+    assert lines[0] == "tiny stress bench"
+    assert ".param vdd=1.2" in lines and ".param half={vdd / 2}" in lines
+    assert not any("cornerMOSlv" in line for line in lines)
+    assert any(line.startswith(".subckt tiny_top") for line in lines)
+    assert "set num_threads=1" in lines
+
+    assert ("vbias", "xtop.xleaf_p.mid") in found
+    assert ("0", "vdd") in found
+    assert all(one != other for one, other in found)
+    assert sum(line.startswith("let peak_") for line in lines) == len(found)
+    tran = lines.index("tran 1p 1n")
+    assert lines[tran - 1].startswith("save ") and lines[tran + 1].startswith("let peak_1 ")
+    assert 'v("xtop.xleaf_p.mid")' in text
+
+
+@pytest.mark.parametrize("change, message", [
+    ("XTOP vdd drain_n in 0 tiny_missing", "defined nowhere"),
+    ("XTOP vdd drain_n in tiny_top", "gives tiny_top 3 nodes, not 4"),
+    ("m1 vdd in 0 0 sg13g2_lv_nmos_psp", "MOS outside the kit"),
+    ("tran 1p 2n", "2 tran commands"),
+])
+def test_bad_decks(header, tmp_path, change, message):
+    text = (CASE / "deck.sp").read_text()
+    anchor = "tran 1p 1n" if change.startswith("tran") else "XTOP vdd drain_n in 0 tiny_top"
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text.replace(anchor, f"{anchor}\n{change}" if change.startswith("tran") else change))
+    (tmp_path / "tiny_top.spice").write_text((CASE / "tiny_top.spice").read_text())
+    with pytest.raises(StressError, match=message):
+        build(header, tmp_path, deck)
+
+
+# ---------------------------------------------------------------------------
+# Worst pair
+# ---------------------------------------------------------------------------
+
+LV = Device("xa", "sg13_lv_nmos", {"d": "n1", "g": "n2", "s": "0", "b": "0"})
+HV = Device("xb", "sg13_hv_nmos", {"d": "n3", "g": "n2", "s": "n1", "b": "0"})
+
+
+PEAKS = {("0", "n1"): 1.2, ("0", "n2"): 1.0, ("n1", "n2"): 0.6, ("0", "n3"): 2.8, ("n2", "n3"): 2.0, ("n1", "n3"): 1.7}
+
+
+@pytest.mark.parametrize("devices", [[LV, HV], [HV, LV]])
+@pytest.mark.parametrize("change, expected, ratio", [
+    ({}, ("xb", ("d", "b")), 2.8 / 3.0),
+    ({("0", "n1"): 1.5}, ("xa", ("d", "s")), 1.5 / 1.6),
+    ({("0", "n2"): 1.55}, ("xa", ("g", "s")), 1.55 / 1.6),
+    ({("n1", "n3"): 2.9}, ("xb", ("d", "s")), 2.9 / 3.0),
+])
+def test_worst_is_highest_ratio(devices, change, expected, ratio):
+    found, device, pair, peak, rating = stress.worst(devices, PEAKS | change)
+    assert (device.path, pair) == expected
+    assert found == pytest.approx(ratio)
+    assert peak / rating == pytest.approx(ratio)
+
+
+def test_no_rated_device():
+    with pytest.raises(StressError, match="no rated kit device"):
+        stress.worst([], {})
+
+
+# ---------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------
+
+def test_peaks_from_ngspice(tmp_path):
+    found = {("0", "a"): "peak_1", ("a", "b"): "peak_2"}
+    control = stress.control_with_measures(["tran 10p 2n"], ["a", "b"], found)
+    deck = ["divider", "va a 0 sin(0 1 1e9)", "r1 a b 1k", "r2 b 0 3k", ".control", *control, ".endc", ".end"]
+    values = stress.peaks(stress.simulate("\n".join(deck), tmp_path), found)
+    assert values[("0", "a")] == pytest.approx(1.0, abs=2e-3)
+    assert values[("a", "b")] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = ["broken", "x1 a 0 nowhere", ".control", "tran 10p 1n", ".endc", ".end"]
+    with pytest.raises(StressError, match="ngspice failed"):
+        stress.simulate("\n".join(deck), tmp_path)
+
+
+def test_missing_or_garbled_peak():
+    found = {("0", "a"): "peak_1", ("a", "b"): "peak_2"}
+    with pytest.raises(StressError, match="printed no peak_2"):
+        stress.peaks("peak_1 = 1.0e+00\n", found)
+    with pytest.raises(StressError, match="not a number"):
+        stress.peaks("peak_1 = 1.0e+00\npeak_2 = nan?\n", found)
+    with pytest.raises(StressError, match="not a number"):
+        stress.peaks("peak_1 = nan\npeak_2 = 1.0e+00\n", found)
