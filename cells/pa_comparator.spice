@@ -10,14 +10,14 @@
 
 * Input pair and tail
 XMtail    tail  strobe vss  vss sg13_lv_nmos w=4u    l=0.13u
-XMinp     left  inp    tail vss sg13_lv_nmos w=12u   l=0.5u  ng=4        $ 6 um2 for about 2 mV sigma
-XMinn     right inn    tail vss sg13_lv_nmos w=12u   l=0.5u  ng=4
+XMinp     left  inp    tail vss sg13_lv_nmos w=16u   l=0.5u  ng=4        $ 8 um2, about 2 mV sigma with the latch
+XMinn     right inn    tail vss sg13_lv_nmos w=16u   l=0.5u  ng=4
 
 * Regeneration
-XMcrossnl outl  outr   left vss sg13_lv_nmos w=2u    l=0.13u
-XMcrossnr outr  outl   right vss sg13_lv_nmos w=2u   l=0.13u
-XMcrosspl outl  outr   vdd  vdd sg13_lv_pmos w=2u    l=0.13u
-XMcrosspr outr  outl   vdd  vdd sg13_lv_pmos w=2u    l=0.13u
+XMcrossnl outl  outr   left vss sg13_lv_nmos w=3u    l=0.3u         $ long for matching, the latch set half the offset
+XMcrossnr outr  outl   right vss sg13_lv_nmos w=3u    l=0.3u
+XMcrosspl outl  outr   vdd  vdd sg13_lv_pmos w=3u    l=0.3u
+XMcrosspr outr  outl   vdd  vdd sg13_lv_pmos w=3u    l=0.3u
 
 * Precharge
 * The tail is precharged too. Left floating, it couples a step on one hold into the other through the input pair.
@@ -34,14 +34,16 @@ XMpretail tail  strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
 * Each unit adds 2.75 % to one input's width, about 2 mV at the input. The inn side gets the
 * binary-weighted units and the inp side a fixed eight, so code 8 is balanced. The inp side also
 * carries the seven units that are never switched on, to match the drain loads.
+* An on unit's channel charge also pulls its own hold down at the strobe, against the unit,
+* so the steps shrink above code 8.
 * Every unit source is precharged with the latch. Left floating, an off unit ends each strobe in a
 * different state and takes charge from its hold.
 
 * Switched units on inn
-XMtrimn0  right inn    srcn0 vss sg13_lv_nmos w=0.33u l=0.5u  ng=1      $ one unit
-XMtrimn1  right inn    srcn1 vss sg13_lv_nmos w=0.66u l=0.5u  ng=2
-XMtrimn2  right inn    srcn2 vss sg13_lv_nmos w=1.32u l=0.5u  ng=4
-XMtrimn3  right inn    srcn3 vss sg13_lv_nmos w=2.64u l=0.5u  ng=8
+XMtrimn0  right inn    srcn0 vss sg13_lv_nmos w=0.44u l=0.5u  ng=1      $ one unit
+XMtrimn1  right inn    srcn1 vss sg13_lv_nmos w=0.88u l=0.5u  ng=2
+XMtrimn2  right inn    srcn2 vss sg13_lv_nmos w=1.76u l=0.5u  ng=4
+XMtrimn3  right inn    srcn3 vss sg13_lv_nmos w=3.52u l=0.5u  ng=8
 XMswn0    srcn0 trim0  tail  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMswn1    srcn1 trim1  tail  vss sg13_lv_nmos w=0.6u  l=0.13u ng=2
 XMswn2    srcn2 trim2  tail  vss sg13_lv_nmos w=1.2u  l=0.13u ng=4
@@ -52,10 +54,10 @@ XMpren2   srcn2 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMpren3   srcn3 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
 
 * Fixed units on inp
-XMtrimp0  left  inp    srcp0 vss sg13_lv_nmos w=0.33u l=0.5u  ng=1
-XMtrimp1  left  inp    srcp1 vss sg13_lv_nmos w=0.66u l=0.5u  ng=2
-XMtrimp2  left  inp    srcp2 vss sg13_lv_nmos w=1.32u l=0.5u  ng=4
-XMtrimp3  left  inp    srcp3 vss sg13_lv_nmos w=2.64u l=0.5u  ng=8
+XMtrimp0  left  inp    srcp0 vss sg13_lv_nmos w=0.44u l=0.5u  ng=1
+XMtrimp1  left  inp    srcp1 vss sg13_lv_nmos w=0.88u l=0.5u  ng=2
+XMtrimp2  left  inp    srcp2 vss sg13_lv_nmos w=1.76u l=0.5u  ng=4
+XMtrimp3  left  inp    srcp3 vss sg13_lv_nmos w=3.52u l=0.5u  ng=8
 XMswp0    srcp0 vss    tail  vss sg13_lv_nmos w=0.3u  l=0.13u ng=1
 XMswp1    srcp1 vss    tail  vss sg13_lv_nmos w=0.6u  l=0.13u ng=2
 XMswp2    srcp2 vss    tail  vss sg13_lv_nmos w=1.2u  l=0.13u ng=4

@@ -11,15 +11,15 @@ XMSW  mid  gate vss vss  sg13_lv_nmos w=320u l=0.13u ng=64   ; 3.1 ohm at ss 85 
 XMCAS drain bias mid mid sg13_hv_nmos w=640u l=0.45u ng=64   ; 5.5 ohm at 1.5 V gate, ss 85 C, few wide fingers for extraction
 
 * isolated p-well of the cascode, body at its source
-XISO  mid vdd vss        isolbox w=80u l=16u                 ; p-well to deep n-well and n-well to substrate
+XISO  mid boost vss      isolbox w=80u l=16u                 ; deep n-well at boost stays above the source's 1.6 V
 
 * bootstrap rectifier from the cascode's own drain
 XDPK  drain peak         dpantenna w=16u l=16u               ; p+/n-well, 0.7 kohm of series resistance at this area
 XCPK  peak vss           cap_cmim w=20u l=20u                ; 0.6 pF hold, droops 2 % between crests
 CPKS  peak vss           60f                                 ; plate to substrate, estimate
-XRTOP peak bias vss      rppd w=0.5u l=46u                   ; 24 kohm, divider to the gate
-XRBOT bias vdd vss       rppd w=0.5u l=46u                   ; 24 kohm to vdd
-XRPMP bias boost vss     rppd w=0.5u l=46u                   ; 24 kohm to the start-up pump, gate near 1.5 vdd before the drain swings
+XRTOP peak bias vss      rppd w=0.5u l=46u                   ; 24 kohm from the rectified drain peak
+XRBOT bias vdd vss       rppd w=0.5u l=115u                  ; 60 kohm to vdd
+XRPMP bias boost vss     rppd w=0.5u l=31u                   ; 16 kohm to the pump, gate near 1.45 vdd before the drain swings
 XCG   bias vss           cap_cmim w=52u l=52u                ; 4 pF, holds the gate against the source's swing
 CCGS  bias vss           400f                                ; plate to substrate, estimate
 * alpha comes from the cascode's own gate-drain overlap, near 0.05

@@ -25,18 +25,19 @@ XMNB  x b vss vss        sg13_lv_nmos w=1u l=0.13u
 * ---------------------------------------------------------------------------
 .subckt pa_driver rf_in en gate_p gate_n rf_on vdd vss
 
-* input and split
-XIN   rf_in a vdd vss    pa_inv wn=1u wp=2u                  ; light load on the 50 ohm source
-XP1   a b vdd vss        pa_inv wn=2u wp=4u
-XTG1N a d vdd vss        sg13_lv_nmos w=2u l=0.13u           ; pass gate stands in for one inverter delay
-XTG1P a d vss vdd        sg13_lv_pmos w=4u l=0.13u
-XXBD  b d vdd vss        pa_inv wn=0.5u wp=1u                ; weak cross-coupling keeps b and d complementary
-XXDB  d b vdd vss        pa_inv wn=0.5u wp=1u
+* true path, four stages
+XP0   rf_in p1 vdd vss   pa_inv wn=1u wp=2u                  ; light load on the 50 ohm source
+XP1   p1 p2 vdd vss      pa_inv wn=3u wp=6u
+XP2   p2 c vdd vss       pa_inv wn=10u wp=20u                ; fan-out near three into the final stage
 
-* taper, fan-out of four
-XP2   b c vdd vss        pa_inv wn=8u wp=16u
-XN2   d e vdd vss        pa_inv wn=8u wp=16u
-XXCE  c e vdd vss        pa_inv wn=2u wp=4u                  ; weak cross-coupling sets the overlap
+* complement path, a pass gate in place of the first inverter
+XTGN  rf_in vdd n0 vss   sg13_lv_nmos w=0.7u l=0.13u         ; sized for one inverter delay
+XTGP  rf_in vss n0 vdd   sg13_lv_pmos w=1.4u l=0.13u
+XN0   n0 n1 vdd vss      pa_inv wn=3u wp=6u
+XN1   n1 e vdd vss       pa_inv wn=10u wp=20u
+
+* weak latch aligns the two final-stage inputs
+XXCE  c e vdd vss        pa_inv wn=2u wp=4u
 XXEC  e c vdd vss        pa_inv wn=2u wp=4u
 
 * final stage on a switched rail
@@ -58,8 +59,8 @@ XBLN  gate_n act_b vss vss sg13_lv_nmos w=0.3u l=1.5u
 * RF sense
 * Each node is recharged in its own half cycle and leaks away in about
 * 1 ns, so rf_on falls whether the input stops high or low.
-XSHP  seen_hi a vdd vdd  sg13_lv_pmos w=1u l=0.13u
-XSLP  seen_lo b vdd vdd  sg13_lv_pmos w=1u l=0.13u
+XSHP  seen_hi p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XSLP  seen_lo p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 XSHL  seen_hi vdd vss vss sg13_lv_nmos w=0.15u l=4u          ; leak near 5 uA
 XSLL  seen_lo vdd vss vss sg13_lv_nmos w=0.15u l=4u
 CSH   seen_hi vss        5f                                  ; wiring, estimate
