@@ -36,6 +36,9 @@ cdone     done    0      20f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
+* The run stops 60 ns after done rises, which leaves the 20 ns of settling
+* and the 40-period window that the post needs. A search that never
+* finishes runs to 1.3 us, and the post then fails.
 .control
 set num_threads=1
 set wr_singlescale
@@ -43,9 +46,18 @@ set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
 + v(xdut.xcore.xhp.bias) v(xdut.det)
-tran 2p 730n
-meas tran bias_v avg v(xdut.xcore.xhp.bias) from=700n to=730n
-meas tran det_v avg v(xdut.det) from=700n to=730n
+stop when v(done) > 0.6
+tran 2p 1300n
+let done_at=time[length(time)-1]
+let done_ns=done_at*1e9
+print done_ns
+let run_end=done_at+60n
+delete all
+stop when time > $&run_end
+resume
+let start=run_end-30n
+meas tran bias_v avg v(xdut.xcore.xhp.bias) from=$&start to=$&run_end
+meas tran det_v avg v(xdut.det) from=$&start to=$&run_end
 wrdata cal.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
 .endc

@@ -31,7 +31,7 @@ Rload    rf_out   0   50
 Xdetector rf_out enable det vdd 0 pa_detector
 
 * Track-and-hold input as the next stage
-Cnext    det      0   60f                  $ one track-and-hold switch and cap while tracking
+Cnext    det      0   250f                 $ one hold and comparator input while tracking
 
 .control
 set num_threads=1

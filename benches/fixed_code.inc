@@ -3,11 +3,11 @@
 * ---------------------------------------------------------------------------
 .param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
 + bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
-vcode3    code3_d 0      {bit3*vdd}
-vcode2    code2_d 0      {bit2*vdd}
-vcode1    code1_d 0      {bit1*vdd}
-vcode0    code0_d 0      {bit0*vdd}
-vtrim3    trim3_d 0      {vdd}
+vcode3    code3_d 0      pwl(0 0 5n {bit3*vdd})
+vcode2    code2_d 0      pwl(0 0 5n {bit2*vdd})
+vcode1    code1_d 0      pwl(0 0 5n {bit1*vdd})
+vcode0    code0_d 0      pwl(0 0 5n {bit0*vdd})
+vtrim3    trim3_d 0      pwl(0 0 5n {vdd})
 vtrim2    trim2_d 0      0
 vtrim1    trim1_d 0      0
 vtrim0    trim0_d 0      0

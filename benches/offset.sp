@@ -55,8 +55,10 @@ set num_threads=1
 save v(better) v(vdd) v(best)
 
 * Bisection on the step between the two samples
-set low  = -0.02
-set high =  0.02
+* A decision left between the rails, or a result at either end of the range, prints no figure.
+set low     = -0.02
+set high    =  0.02
+set resolved = 1
 repeat 9
   let middle = ($low + $high)/2
   set middle = "$&middle"
@@ -65,14 +67,26 @@ repeat 9
   tran 50p 66n
   meas tran decision find v(better) at=65n
   meas tran supply   find v(vdd)    at=65n
-  if decision > supply/2
+  if decision > 0.8*supply
     set high = $middle
   else
     set low = $middle
+    if decision > 0.2*supply
+      set resolved = 0
+    end
   end
 end
-let offset_mv = ($low + $high)/2*1e3
-print offset_mv
+let result = ($low + $high)/2
+if $resolved = 0
+  echo offset bench: the comparator did not resolve a decision
+else
+  if abs(result) > 0.0199
+    echo offset bench: the switching point lies outside +-20 mV
+  else
+    let offset_mv = result*1e3
+    print offset_mv
+  end
+end
 
 * Droop of the best-so-far hold over 33 ns
 meas tran best_start find v(best) at=16n

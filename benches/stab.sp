@@ -15,14 +15,15 @@ stab: drive removed into a 3:1 load, ringing after the switches turn off
 * ---------------------------------------------------------------------------
 * Gamma is 0.5 at the given angle. The reactance is an inductor or a
 * capacitor at 2.44 GHz, and the unused one is made negligible.
-.param gre={0.5*cos(vswr_phase*pi/180)} gim={0.5*sin(vswr_phase*pi/180)}
+.param gre={0.5*cos(vswr_phase*3.14159265/180)} gim={0.5*sin(vswr_phase*3.14159265/180)}
 .param den={(1-gre)*(1-gre)+gim*gim}
 .param rl={50*(1-gre*gre-gim*gim)/den} xl={50*2*gim/den}
-.param w0={2*pi*2.44e9}
+.param w0={6.2831853*2.44e9}
 vsense_load rf_out la 0
 rload     la      lb     {rl}
 lload     lb      lc     {xl > 0 ? xl/w0 : 1f}
 cload     lc      0      {xl < 0 ? -1/(w0*xl) : 1}
+rdc       la      0      1meg
 
 * ---------------------------------------------------------------------------
 * RF stops just after an edge, en stays high

@@ -31,11 +31,10 @@ rload     load    0      50
 set num_threads=1
 save v(xdut.xcore.xhp.bias) v(rf_out)
 tran 2p 320n
-meas tran bias_end avg v(xdut.xcore.xhp.bias) from=290n to=310n
-meas tran out_end pp v(rf_out) from=300n to=310n
-let band=0.02*bias_end
-let bias_err=abs(v(xdut.xcore.xhp.bias)-bias_end)
-meas tran bias_ns when bias_err=$&band fall=last
+meas tran bias_end avg v(xdut.xcore.xhp.bias) from=295n to=300n
+meas tran out_end pp v(rf_out) from=295n to=300n
+let bias_lo=bias_end*0.98
+let bias_hi=bias_end*1.02
 let out_lo=out_end*0.9772
 let out_hi=out_end*1.0233
 let settle=0
@@ -43,13 +42,11 @@ let t=0
 while t lt 295e-9
   let t1=t+5e-9
   meas tran swing pp v(rf_out) from=$&t to=$&t1
-  if (swing lt out_lo) or (swing gt out_hi)
+  meas tran level avg v(xdut.xcore.xhp.bias) from=$&t to=$&t1
+  if (swing lt out_lo) or (swing gt out_hi) or (level lt bias_lo) or (level gt bias_hi)
     let settle=t1
   end
   let t=t+5e-9
-end
-if bias_ns gt settle
-  let settle=bias_ns
 end
 let settle_ns=1e9*settle
 let bias_v=bias_end

@@ -10,14 +10,18 @@ stress: power-up, search, settled code, RF stopping and en falling
 .include benches/supply.inc
 
 * ---------------------------------------------------------------------------
-* RF bursts and enable through 50 ohm
+* RF and enable, switched by the run through 30 ps edges and 50 ohm
 * ---------------------------------------------------------------------------
-* The first burst runs through the search and stops just after an edge at
-* 730 ns. The second starts at 760 ns and en falls under it at 800 ns.
-vsrc_rf   rf_a    0      pulse(0 {vdd} 10n 30p 30p {per/2-30p} {per} 1757)
-vsrc_rf2  rf_src  rf_a   pulse(0 {vdd} 760n 30p 30p {per/2-30p} {per})
+vrf_raw   rf_raw  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
+vrf_ctl   rf_set  0      0
+rrf_ctl   rf_set  rf_ctl 1k
+crf_ctl   rf_ctl  0      30f
+brf       rf_src  0      v = v(rf_raw)*v(rf_ctl)
 rsrc_rf   rf_src  rf_in  50
-ven       en_src  0      pwl(0 0 30n 0 30.03n {vdd} 800n {vdd} 800.03n 0)
+ven_ctl   en_set  0      0
+ren_ctl   en_set  en_ctl 1k
+cen_ctl   en_ctl  0      30f
+ben       en_src  0      v = {vdd}*v(en_ctl)
 ren       en_src  en     50
 
 xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
@@ -33,8 +37,42 @@ cdone     done    0      20f
 .model hill_climb_model d_cosim simulation="ivlng" delay=100p
 + sim_args=["$ROOT/build/rtl/hill_climb_cosim.vvp"]
 
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* en rises at 30 ns, before the RF input starts at 60 ns. 30 ns after done
+* the input stops, 30 ns later it starts again, and 30 ns after that en
+* falls under it.
 .control
 set num_threads=1
-tran 2p 840n
+stop when time > 30n
+tran 2p 1500n
+alter ven_ctl dc=1
+delete all
+stop when time > 60n
+resume
+alter vrf_ctl dc=1
+delete all
+stop when v(done) > 0.6
+resume
+let mark=time[length(time)-1]+30n
+delete all
+stop when time > $&mark
+resume
+alter vrf_ctl dc=0
+let mark=mark+30n
+delete all
+stop when time > $&mark
+resume
+alter vrf_ctl dc=1
+let mark=mark+30n
+delete all
+stop when time > $&mark
+resume
+alter ven_ctl dc=0
+let mark=mark+40n
+delete all
+stop when time > $&mark
+resume
 .endc
 .end

@@ -28,7 +28,7 @@ XCbias    bias  vss              cap_cmim     w=12u  l=12u              $ holds 
 
 * Divider
 XCtop     div   sense            cap_cmim     w=12u  l=12u              $ bottom plate on the 50 ohm port
-XCbottom  div   vss              cap_cmim     w=9u   l=9u               $ ratio near 0.55 with the follower gate
+XCbottom  div   vss              cap_cmim     w=9u   l=9u               $ ratio near 0.5 with the follower gate
 XRgate    bias  div   vss        rhigh        w=0.5u l=3.6u             $ 10 kohm, 5 ns with the divider
 Cplate    sense vss  12f                                                $ estimate, Ctop plate to substrate
 Cwdiv     div   vss  5f                                                 $ estimate, wiring

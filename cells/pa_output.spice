@@ -24,21 +24,21 @@ XL    vdd drain          pa_inductor l=6n                    ; 6 ohm series, 2 m
 * Tank inductor across the drains
 * ---------------------------------------------------------------------------
 .subckt pa_tank drain_p drain_n
-XL    drain_p drain_n    pa_inductor l=5.6n                  ; with the chokes, 2.9 nH seen by the off drain
+XL    drain_p drain_n    pa_inductor l=6.5n                  ; with the chokes, 3.1 nH seen by the off drain
 .ends pa_tank
 
 * ---------------------------------------------------------------------------
-* Lattice balun, 265 ohm differential to 50 ohm
+* Lattice balun, 200 ohm differential to 50 ohm
 * ---------------------------------------------------------------------------
-* Each arm is 115 ohm, the geometric mean of the two ports. The blocks sit
+* Each arm is 100 ohm, the geometric mean of the two ports. The blocks sit
 * with their bottom plates at vss or at the 50 ohm port, where the plate
 * capacitance does not detune an arm.
 .subckt pa_balun drain_p drain_n rf_out vss
-XCA   drain_p vss        cap_cmim w=19.3u l=19.3u            ; 0.56 pF arm
-XLA   drain_p rf_int     pa_inductor l=7.5n                  ; 115 ohm arm
-XCB   rf_int drain_n     cap_cmim w=19.3u l=19.3u            ; 0.56 pF arm, bottom plate at the drain
-CCBS  drain_n vss        56f                                 ; plate to substrate, estimate
-XLB   drain_n mb         pa_inductor l=7.9n                  ; 115 ohm arm plus the block's 6 ohm
+XCA   drain_p vss        cap_cmim w=20.8u l=20.8u            ; 0.65 pF arm
+XLA   drain_p rf_int     pa_inductor l=6.52n                 ; 100 ohm arm
+XCB   rf_int drain_n     cap_cmim w=20.8u l=20.8u            ; 0.65 pF arm, bottom plate at the drain
+CCBS  drain_n vss        65f                                 ; plate to substrate, estimate
+XLB   drain_n mb         pa_inductor l=6.95n                 ; 100 ohm arm plus the block's 6 ohm
 XBLB  mb vss             cap_cmim w=80u l=80u                ; 9.6 pF DC block, bottom plate at vss
 XBLO  rf_int rf_out      cap_cmim w=57u l=57u                ; 4.9 pF DC block to the load
 CBLOS rf_out vss         490f                                ; plate to substrate, estimate

@@ -292,9 +292,11 @@ def control_with_measures(control, nodes, found):
         lets.append(f"let {name} = vecmax(abs({difference}))")
     prints = [f"print {' '.join(chunk)}" for chunk in chunks(list(found.values()))]
 
+    # The measures go at the end, so that a deck which stops and resumes its
+    # transient is measured over the whole run.
     at = trans[0]
     threads = [] if any(re.match(r"(?i)set\s+num_threads", line) for line in control) else ["set num_threads=1"]
-    return [*threads, *control[:at], *saves, control[at], *lets, *prints, *control[at + 1:]]
+    return [*threads, *control[:at], *saves, *control[at:], *lets, *prints]
 
 
 def label(one, other):

@@ -1,0 +1,46 @@
+sweep: amplifier at a held bank code, waveforms for the code sweep
+* ---------------------------------------------------------------------------
+* sweep.sp   amplifier at one held bank code
+* ---------------------------------------------------------------------------
+
+.include cells/lastune.spice
+.param per=409.836p code=8
+.option method=gear reltol=1e-4
+
+.include benches/supply.inc
+.include benches/fixed_code.inc
+
+* ---------------------------------------------------------------------------
+* RF and enable through 50 ohm
+* ---------------------------------------------------------------------------
+vsrc_rf   rf_src  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
+rsrc_rf   rf_src  rf_in  50
+ven       en_src  0      pwl(0 0 5n {vdd})
+ren       en_src  en     50
+
+* ---------------------------------------------------------------------------
+* Amplifier and load
+* ---------------------------------------------------------------------------
+xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
++ clk_d rst_n_d en_d rf_on_d better_d
++ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0 lastune
+vsense_load rf_out load 0
+rload     load    0      50
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
++ v(xdut.det) v(xdut.drain_p) v(xdut.gate_p)
+tran 2p 160n
+meas tran det_v avg v(xdut.det) from=144n to=160n
+meas tran out_pp_v pp v(rf_out) from=150n to=160n
+wrdata sweep.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
++ v(xdut.det) v(xdut.drain_p) v(xdut.gate_p)
+.endc
+.end

@@ -1,0 +1,46 @@
+# lastune
+
+lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for the Bluetooth-band radio of a wearable patch monitor. Each sg13_lv switch sits under an sg13_hv cascode whose gate is biased from its own drain, and a 4-bit cap_cmim bank retunes the tank at every start-up through a hill-climb search on the output detector.
+
+```
+ rf_in (50 ohm)
+   |
+ [pa_driver] --gate_p/gate_n--> [pa_core: lv switch + hv cascode x2, start-up pump, 4-bit bank]
+   | rf_on                              | drain_p / drain_n
+   |                  [chokes] [tank L] [lattice balun] ---- rf_out --- 50 ohm
+   |                                                     |
+   |                                          [pa_detector] det
+   |                                                     |
+   |                                     [pa_track_hold] best / now
+   |                                                     |
+   |                                 [pa_comparator, 4-bit trim] better
+   |                                                     |
+   +------------> [pa_logic_io] <---> [hill_climb, SystemVerilog in d_cosim] -- code, trim, track, strobe
+```
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off, and a run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make` | Builds the search logic for d_cosim and runs the whole amplifier at typical (bench cal) |
+| `make test` | Builds the logic and runs the measurement tests |
+| `make signoff` | Runs `signoff run signoff/lastune.toml` |
+| `make sweep` | Runs the 16-code sweep at typical and writes `doc/code_sweep.csv` and `doc/code_sweep.png` |
+
+`bash .ci/run` installs the Python packages, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a block, the top level `lastune.spice` and the lumped output network |
+| `rtl/` | The hill-climb search and its one-vector wrapper for d_cosim |
+| `benches/` | Plain ngspice decks run by `signoff` |
+| `lastune/` | Measurement (FFT of load and supply currents), the cal post-processor, the stress check and the code sweep |
+| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
+| `doc/` | Design review table, design failures, code sweep |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` |
