@@ -168,4 +168,60 @@ planned.
 4. Code sweep
 -------------
 
-SWEEP_TEXT
+The sweep holds each of the 16 codes for 160 ns at tt with RF on and prints
+the figures of the last 40 periods (make sweep, schematic, doc/code_sweep.csv
+and doc/code_sweep.png). The following table gives every fourth code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Pout (dBm)
+     - PAE (%)
+     - det (V)
+     - Drain peak (V)
+     - Drain at turn-on (V)
+   * - 0
+     - 9.06
+     - 15.8
+     - 0.5607
+     - 2.29
+     - 0.97
+   * - 4
+     - 9.11
+     - 16.2
+     - 0.5638
+     - 2.29
+     - 1.04
+   * - 8
+     - 9.15
+     - 16.6
+     - 0.5667
+     - 2.29
+     - 1.11
+   * - 12
+     - 9.18
+     - 17.0
+     - 0.5686
+     - 2.29
+     - 1.19
+   * - 15
+     - 9.18
+     - 17.2
+     - 0.5694
+     - 2.29
+     - 1.25
+
+Both the PAE maximum and the det maximum sit at code 15, the end of the range,
+so the sweep does not decide finding 4: it only shows that neither maximum lies
+inside the bank's span at tt. Three further results stand against the plan.
+The bank moves Pout by 0.12 dB and det by 8.7 mV over all 16 codes, so
+neighbouring codes differ in det by 0.2 mV to 1 mV, far below the 8 mV that
+the search needs (second review, case 1, which therefore holds). The drain is
+near vdd when its switch turns on at every code, and it peaks near 1.9 vdd
+instead of pi vdd, so the core does not reach zero-voltage switching. At
+160 ns the gate bias is still settling, and det moves 8 mV to 12 mV from one
+40-period window to the next. A run of code 8 held to 400 ns gave 0.84 dB more
+output than at 160 ns. The sensed quantity, the bank's weight against the
+fixed drain capacitance and the sweep's length all stay open, and the
+corners were not swept.

@@ -131,3 +131,15 @@ fix that went in. The runs are schematic runs at the corner named.
    The bench's fixed code drove the buffers at vdd while the supplies were
    still at 0 V, and the operating point failed. The code sources ramp with
    the supplies.
+
+4.6 Sweep mixed two bench versions
+   Codes 0 to 3 of a sweep ran with one version of the fixed-code sources and
+   codes 4 to 15 with another, because the files changed during the run. The
+   sweep now fingerprints each run's cells and deck and fails codes that
+   differ.
+
+4.7 Output still rising at the end of a sweep run
+   An early sweep gave +1.9 dBm at code 3 with the output swing still growing
+   at 150 ns, because the cascode gate bias settled slowly. The bias divider
+   was retuned (1.6), and 160 ns still leaves det moving by 8 mV to 12 mV
+   between windows.

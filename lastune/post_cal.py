@@ -39,7 +39,7 @@ def column(data, name):
     for key in (name, branch):
         if key in data:
             return data[key]
-    raise MeasureError(f"cal.dat has no column {name} (it has {', '.join(data)})")
+    raise MeasureError(f"the record has no column {name} (it has {', '.join(data)})")
 
 
 def codes(data, vdd):
@@ -99,13 +99,9 @@ def search(data, vdd):
 # Figures
 # ---------------------------------------------------------------------------
 
-def figures(data, vdd):
+def powers(data, vdd):
+    """Output, input and supply power over the last PERIODS periods of a record, in W."""
     t = data["time"]
-    steps, final_code, settled = search(data, vdd)
-    start, _ = measure.window(t, F0, PERIODS)
-    if start - settled < SETTLE_S:
-        raise MeasureError(f"the FFT window starts {(start - settled) * 1e9:.4g} ns after done rose "
-                           f"at {settled * 1e9:.4g} ns, less than {SETTLE_S * 1e9:.0f} ns: lengthen the run")
 
     # ngspice's i(v) enters the + terminal, so a source delivers -i.
     drawn = [-column(data, name) for name in SUPPLIES]
@@ -116,6 +112,18 @@ def figures(data, vdd):
     pin = measure.pin_w(t, column(data, RF_PIN), i_into_pin, F0, PERIODS)
     if pin <= 0:
         raise MeasureError(f"the input power is {pin:.4g} W, not positive (check the sign of {RF_SOURCE})")
+    return pout, pin, pdc
+
+
+def figures(data, vdd):
+    t = data["time"]
+    steps, final_code, settled = search(data, vdd)
+    start, _ = measure.window(t, F0, PERIODS)
+    if start - settled < SETTLE_S:
+        raise MeasureError(f"the FFT window starts {(start - settled) * 1e9:.4g} ns after done rose "
+                           f"at {settled * 1e9:.4g} ns, less than {SETTLE_S * 1e9:.0f} ns: lengthen the run")
+
+    pout, pin, pdc = powers(data, vdd)
     return {
         "pout_dbm":   measure.dbm(pout),
         "pae_pct":    100 * measure.pae(pout, pin, pdc),

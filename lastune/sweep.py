@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from lastune import measure
+from lastune import measure, post_cal
 from lastune.measure import MeasureError
 
 F0 = 2.44e9
@@ -73,15 +73,7 @@ def figures(data, vdd):
     start, stop = measure.window(t, F0, PERIODS)
     inside = (t >= start) & (t <= stop)
 
-    # ngspice's i(v) enters the + terminal, so a source delivers -i.
-    drawn = [-column(data, name) for name in SUPPLIES]
-    i_into_pin = -column(data, RF_SOURCE)
-
-    pout = measure.pout_w(t, column(data, LOAD), F0, PERIODS, R_LOAD)
-    pdc = measure.pdc_w(t, vdd, drawn, F0, PERIODS)
-    pin = measure.pin_w(t, column(data, RF_PIN), i_into_pin, F0, PERIODS)
-    if pin <= 0:
-        raise MeasureError(f"the input power is {pin:.4g} W, not positive (check the sign of {RF_SOURCE})")
+    pout, pin, pdc = post_cal.powers(data, vdd)
 
     # det drift over one window
     detector = column(data, DETECTOR)
