@@ -20,6 +20,23 @@ lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for 
 
 RESULTS_TABLE
 
+## Blocks
+
+The amplifier is built from the following blocks, one hand-written SPICE subcircuit a file in `cells/`.
+
+| Block | Subcircuit | Content |
+|---|---|---|
+| Driver | pa_driver | Tapered sg13_lv inverter chains from one 50 ohm input, a pass gate in the complement path, a final stage on a switched rail, RF sense (rf_on) and a slow common turn-off |
+| Core | pa_core | sg13_lv switch pair under sg13_hv cascodes in isolated p-wells, gate bias from the drain peak through a p+/n-well diode and from a start-up doubler on the switch gate drive, 4-bit differential cap_cmim bank with sg13_hv series switches |
+| Output network | pa_choke, pa_tank, pa_balun | 6 nH chokes, 6.5 nH tank inductor, 200 ohm to 50 ohm lattice balun, inductors of Q 15 scaled by lspread |
+| Detector | pa_detector | cap_cmim divider from rf_out into an sg13_hv source follower, hold and two RC sections |
+| Track-and-hold pair | pa_track_hold | Two transmission-gate cells with half-size dummies and 0.2 pF holds |
+| Comparator | pa_comparator | nmos-input StrongARM latch, NOR SR latch, 4-bit offset trim |
+| Logic interface | pa_logic_io | sg13_lv buffers between the d_cosim bridges and the analog pins |
+| Search logic | hill_climb (rtl/) | Offset trim by 4-strobe successive approximation, then the hill climb from code 8 |
+
+The search starts 250 ns after both en and rf_on are high, trims the comparator offset with both holds on the same detector voltage, and climbs from code 8. It keeps its direction while the detector grows, jumps to the other side of the best code after the first worse step, holds the code within 0 and 15, and stops after 12 samples at most.
+
 ## Set-up and use
 
 The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off, and a run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`.
