@@ -8,7 +8,7 @@
 .subckt pa_half gate drain vdd boost vss
 * switch and cascode
 XMSW  mid  gate vss vss  sg13_lv_nmos w=320u l=0.13u ng=64   ; 3.1 ohm at ss 85 C, 5 um fingers
-XMCAS drain bias mid mid sg13_hv_nmos w=640u l=0.45u ng=64   ; 5.5 ohm at 1.5 V gate, ss 85 C, few wide fingers for extraction
+XMCAS drain bias mid mid sg13_hv_nmos w=640u l=0.45u ng=64   ; 6.8 ohm at 1.5 V gate, ss 85 C, few wide fingers for extraction
 
 * isolated p-well of the cascode, body at its source
 XISO  mid boost vss      isolbox w=80u l=16u                 ; deep n-well at boost stays above the source's 1.6 V

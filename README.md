@@ -18,7 +18,28 @@ lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for 
    +------------> [pa_logic_io] <---> [hill_climb, SystemVerilog in d_cosim] -- code, trim, track, strobe
 ```
 
-RESULTS_TABLE
+The following table gives the specification's rows as measured by `signoff run signoff/lastune.toml` on the schematic (no layout is drawn yet, and no figure comes from the model or an extracted netlist). Every figure is from the bench named in its row, run at the corner of its column with the kit's models. Rows marked open are on `signoff/pending` with their reasons.
+
+| Row | Limit | Bench | tt | slow | slow_cold | fast | State |
+|---|---|---|---|---|---|---|---|
+| function_tt | >= +9 dBm | cal | +9.48 dBm | | | | met |
+| function | >= +9 dBm | cal | +9.48 dBm | +3.65 dBm | +4.86 dBm | +11.72 dBm | open |
+| pout_slow | >= +9 dBm, extracted core | cal | | +3.65 dBm (schematic) | | | open, no layout |
+| pae_slow | >= 25 %, extracted core | cal | | 8.9 % (schematic) | | | open, no layout |
+| supply_power_tt | <= 55 mW | cal | 50.3 mW | | | | met |
+| search_steps | <= 6 | cal | 9 | | | | open |
+| h2 (stretch) | <= -35 dBc | cal | -19.6 dBc | -23.9 dBc | -21.1 dBc | -18.3 dBc | unmet, gates nothing |
+| pae_tt (stretch) | >= 40 % | cal | 17.5 % | | | | unmet, gates nothing |
+| stability | <= 0.1, four load phases | stab | 3.0e-5 | 1.0e-2 | 2.6e-5 | 1.7e-6 | met |
+| startup | <= 200 ns | startup | 180 ns | 265 ns | 270 ns | 130 ns | open |
+| stress | <= 1.0 | stress | | | | STRESS_VALUE | STRESS_STATE |
+| comparator_offset | sigma <= 5 mV, 30 samples | offset | 2.69 mV | | | | met |
+| cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
+| model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
+| logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
+
+At tt the amplifier draws 50.3 mW in all (driver and calibration path included), takes -12.0 dBm at rf_in and settles on code 8. The search in d_cosim finishes 932 ns after power-up at tt.
 
 ## Blocks
 
