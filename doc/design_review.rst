@@ -74,8 +74,10 @@ The serious findings are listed in the following table.
      - hv junction bound equal to its VDS bound, isolated p-well, span cut
        to +-7 %, stress held over what the product does at fast.
      - stress bench at fast (power-up, search, settled code, RF input
-       stopping, RF restarting, en falling). The figure is in the README's
-       table and on signoff/pending where it misses.
+       stopping, RF restarting, en falling): worst ratio 1.11. The lv
+       switch's drain reaches 1.78 V against 1.6 V, because the start-up
+       doubler holds the cascode gate near 1.9 V at fast and the cascode's
+       source follows it. Open, on signoff/pending.
    * - 6
      - Stopping the drive dumps the choke current into a drain.
      - Serious

@@ -32,7 +32,7 @@ The following table gives the specification's rows as measured by `signoff run s
 | pae_tt (stretch) | >= 40 % | cal | 17.5 % | | | | unmet, gates nothing |
 | stability | <= 0.1, four load phases | stab | 3.0e-5 | 1.0e-2 | 2.6e-5 | 1.7e-6 | met |
 | startup | <= 200 ns | startup | 180 ns | 265 ns | 270 ns | 130 ns | open |
-| stress | <= 1.0 | stress | | | | STRESS_VALUE | STRESS_STATE |
+| stress | <= 1.0 | stress | | | | 1.11 | open |
 | comparator_offset | sigma <= 5 mV, 30 samples | offset | 2.69 mV | | | | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
