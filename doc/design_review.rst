@@ -40,8 +40,10 @@ The serious findings are listed in the following table.
        conducts, so the bootstrap alone does not start (doc/failures.rst,
        1.3). A doubler on the switch gate drive (pa_pump) now starts the gate
        near 1.45 vdd, and the drain bootstrap adds to it once the drain swings.
-       cal at slow and slow_cold runs in CI and prints Pout and PAE there.
-       The on-half VGS and on-resistance at slow were not logged.
+       At slow and slow_cold the gate settles near 1.37 V (startup bench),
+       and cal gives +3.65 dBm at slow and +4.86 dBm at slow_cold, so the
+       finding still holds there. The on-half VGS and on-resistance at slow
+       were not logged.
    * - 2
      - The per-drain capacitance budget was double the real one, and the off
        drain rang near 1.7 GHz.
@@ -58,7 +60,7 @@ The serious findings are listed in the following table.
      - The power chain did not close on one load value.
      - Serious
      - Rd of 180 ohm at the drains, Ron of 7 ohm or less, QL of 4.
-     - cal at slow runs in CI and prints Pout, PAE and supply power. The
+     - cal at slow draws 25.4 mW and gives +3.65 dBm and 8.9 % PAE. The
        model's chain does not exist yet, so no comparison was made. The
        balun was moved to 200 ohm differential to reach the power at tt.
    * - 4
@@ -120,7 +122,9 @@ The serious findings are listed in the following table.
      - Serious
      - Up to 12 samples, search 250 ns after enable and RF present,
        start-up row 200 ns.
-     - cal prints done_ns at every corner in CI.
+     - cal prints done_ns from power-up: 932 ns at tt, 1112 ns at slow,
+       572 ns at slow_cold and 1052 ns at fast, with 9, 11, 3 and 11 code
+       steps. The search ends inside its 12 samples at every corner.
 
 The minor findings were handled as follows. Finding 11 (driver power): the
 driver draws 5.5 mW at tt into the switch gates in a dev run, inside the
