@@ -1,6 +1,6 @@
 # lastune
 
-lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for the Bluetooth-band radio of a wearable patch monitor. Each sg13_lv switch sits under an sg13_hv cascode whose gate is biased from its own drain, and a 4-bit cap_cmim bank retunes the tank at every start-up through a hill-climb search on the output detector.
+lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for the Bluetooth-band radio of a wearable patch monitor. Each sg13_lv switch sits under an sg13_hv cascode whose gate is biased from its own drain peak and from a start-up doubler on the switch drive, and a 4-bit cap_cmim bank retunes the tank at every start-up through a hill-climb search on the output detector.
 
 ```
  rf_in (50 ohm)
@@ -69,7 +69,7 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at typical and writes `doc/code_sweep.csv` and `doc/code_sweep.png` |
 
-`bash .ci/run` installs the Python packages, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages, builds from source, runs `make test`, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs take 30 to 45 minutes a corner and the stress run about an hour, so a whole run takes about 90 minutes on 8 cores.
 
 ## Layout of the repository
 
