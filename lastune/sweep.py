@@ -16,9 +16,9 @@ import numpy as np
 from lastune import measure, post_cal
 from lastune.measure import MeasureError
 
-F0 = 2.44e9
-PERIODS = 40
-R_LOAD = 50.0
+# The power figures come from post_cal, so its window and columns serve here too.
+F0 = post_cal.F0
+PERIODS = post_cal.PERIODS
 CODES = list(range(16))
 WORKERS = 4
 CORNER = "tt"
@@ -29,14 +29,10 @@ RUNS = "build/sweep"
 TABLE = "doc/code_sweep.csv"
 PLOT = "doc/code_sweep.png"
 
-LOAD = "i(vsense_load)"
-SUPPLIES = ["i(vsup_pa)", "i(vsup_drv)", "i(vsup_aux)"]
-RF_PIN = "v(rf_in)"
-RF_SOURCE = "i(vsrc_rf)"
 DETECTOR = "v(xdut.det)"
 DRAIN = "v(xdut.drain_p)"
 GATE = "v(xdut.gate_p)"
-COLUMNS = ["v(rf_out)", LOAD, *SUPPLIES, RF_PIN, RF_SOURCE, DETECTOR, DRAIN, GATE]
+COLUMNS = ["v(rf_out)", post_cal.LOAD, *post_cal.SUPPLIES, post_cal.RF_PIN, post_cal.RF_SOURCE, DETECTOR, DRAIN, GATE]
 
 FIGURES = ["pout_dbm", "pae_pct", "pdc_mw", "det_v", "drain_peak_v", "drain_at_turn_on_v", "det_drift_mv"]
 
