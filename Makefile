@@ -8,7 +8,7 @@ CONFIG  := signoff/lastune.toml
 
 include rtl/rtl.mk
 
-.PHONY: all typical test signoff sweep clean
+.PHONY: all typical test pydeps signoff sweep clean
 
 all: typical
 
@@ -16,8 +16,12 @@ all: typical
 typical: rtl
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt
 
-test: rtl
+# python packages first, so a bare machine passes too
+test: rtl pydeps
 	$(PYTHON) -m pytest -q
+
+pydeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
