@@ -4,8 +4,8 @@ detector bench
 * ---------------------------------------------------------------------------
 
 .param freq   = 2.44e9
-.param level  = {vdd*vdd/1.2}
-.param stepup = 1.02
+.param level  = {0.77*vdd*vdd}
+.param stepup = 1.0116
 .option method=gear reltol=1e-4
 
 * Supply and package
@@ -23,6 +23,7 @@ XMbufn2  enable   enable_x  0   0   sg13_lv_nmos w=0.5u l=0.13u
 
 * Output port
 * The tone is the product of a carrier and a stepped envelope, through the port's 50 ohm.
+* The peak at rf_out is 0.9 V at slow, 1.11 V at tt and 1.34 V at fast, and the step is 0.1 dB.
 Vcarrier carrier  0   sin(0 1 {freq})
 Venvelope envelope 0  pwl(0 {2*level} 200n {2*level} 201n {2*level*stepup} 300n {2*level*stepup} 301n {2*level})
 Bport    source   0   v = v(envelope)*v(carrier)
@@ -42,20 +43,21 @@ tran 5p 400n 0 10p
 meas tran det_low  avg v(det) from=185n to=200n
 meas tran det_high avg v(det) from=285n to=300n
 meas tran det_end  avg v(det) from=385n to=400n
-meas tran rf_low   max v(rf_out) from=190n to=200n
-meas tran rf_high  max v(rf_out) from=290n to=300n
+meas tran rf_low_rms  rms v(rf_out) from=190n to=198.19672n
+meas tran rf_high_rms rms v(rf_out) from=290n to=298.19672n
+let rf_low    = sqrt(2)*rf_low_rms
+let rf_high   = sqrt(2)*rf_high_rms
 let det_slope = (det_high - det_low)/(rf_high - rf_low)
-print det_slope
+print rf_low det_slope
 
-* Settling into a band of 5 % of the step
-let band = 0.05*(det_high - det_low)
-let up_edge   = det_high - band
-let down_edge = det_end + band
-meas tran t_up   when v(det)=$&up_edge   cross=last from=200n to=300n
-meas tran t_down when v(det)=$&down_edge cross=last from=300n to=400n
-let settle_up_ns   = (t_up - 200n)*1e9
-let settle_down_ns = (t_down - 300n)*1e9
-print settle_up_ns settle_down_ns
+* Settling, det 30 ns after each step against its final value
+* Each average spans five carrier periods, so the ripple drops out.
+meas tran det_up   avg v(det) from=230n to=232.049n
+meas tran det_down avg v(det) from=330n to=332.049n
+let settle_up_mv   = abs(det_up - det_high)*1e3
+let settle_down_mv = abs(det_down - det_end)*1e3
+let v0 = det_slope*rf_low
+print settle_up_mv settle_down_mv v0
 
 * Ripple and supply current
 meas tran det_pp pp v(det) from=390n to=400n

@@ -7,7 +7,9 @@ vcode3    code3_d 0      pwl(0 0 5n {bit3*vdd})
 vcode2    code2_d 0      pwl(0 0 5n {bit2*vdd})
 vcode1    code1_d 0      pwl(0 0 5n {bit1*vdd})
 vcode0    code0_d 0      pwl(0 0 5n {bit0*vdd})
-vtrim3    trim3_d 0      pwl(0 0 5n {vdd})
+vtrim5    trim5_d 0      pwl(0 0 5n {vdd})
+vtrim4    trim4_d 0      0
+vtrim3    trim3_d 0      0
 vtrim2    trim2_d 0      0
 vtrim1    trim1_d 0      0
 vtrim0    trim0_d 0      0

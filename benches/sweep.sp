@@ -5,7 +5,8 @@ sweep: amplifier at a held bank code, waveforms for the code sweep
 
 .include cells/lastune.spice
 .param per=409.836p code=8
-.option method=gear reltol=1e-4
+* reltol 1e-3 moves Pout by under 0.01 dB against 1e-4 and runs 1.2 times faster
+.option method=gear reltol=1e-3
 
 .include benches/supply.inc
 .include benches/fixed_code.inc
@@ -23,7 +24,7 @@ ren       en_src  en     50
 * ---------------------------------------------------------------------------
 xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
 + clk_d rst_n_d en_d rf_on_d better_d
-+ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ code3_d code2_d code1_d code0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0 lastune
 vsense_load rf_out load 0
 rload     load    0      50
@@ -37,7 +38,7 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(xdut.det) v(xdut.drain_p) v(xdut.gate_p)
-tran 2p 160n
+tran 4p 160n
 meas tran det_v avg v(xdut.det) from=144n to=160n
 meas tran out_pp_v pp v(rf_out) from=150n to=160n
 wrdata sweep.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)

@@ -6,7 +6,7 @@
 
 .subckt lastune rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux vss
 + clk_d rst_n_d en_d rf_on_d better_d
-+ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ code3_d code2_d code1_d code0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0
 
 * ---------------------------------------------------------------------------
@@ -16,7 +16,6 @@ XDRV  rf_in en gate_p gate_n rf_on vdd_drv vss pa_driver
 XCORE gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd_pa vss pa_core
 XCHP  vdd_pa drain_p     pa_choke
 XCHN  vdd_pa drain_n     pa_choke
-XTANK drain_p drain_n    pa_tank
 XBAL  drain_p drain_n rf_out vss pa_balun
 
 * ---------------------------------------------------------------------------
@@ -24,16 +23,16 @@ XBAL  drain_p drain_n rf_out vss pa_balun
 * ---------------------------------------------------------------------------
 XDET  rf_out en det vdd_aux vss pa_detector
 XTH   det track_best track_now best now vdd_aux vss pa_track_hold
-XCMP  now best strobe trim3 trim2 trim1 trim0 better vdd_aux vss pa_comparator
+XCMP  now best strobe trim5 trim4 trim3 trim2 trim1 trim0 better vdd_aux vss pa_comparator
 
 * ---------------------------------------------------------------------------
 * Logic interface
 * ---------------------------------------------------------------------------
 XIO   clk rst_n en rf_on better
 + clk_d rst_n_d en_d rf_on_d better_d
-+ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ code3_d code2_d code1_d code0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + track_best_d track_now_d strobe_d done_d
-+ code3 code2 code1 code0 trim3 trim2 trim1 trim0
++ code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
 + track_best track_best_b track_now track_now_b strobe done
 + vdd_aux vss pa_logic_io
 

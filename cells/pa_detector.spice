@@ -22,22 +22,22 @@ XMmirn    pgate nref  vss   vss  sg13_lv_nmos w=1u   l=1u
 XMmirp    pgate pgate vdd   vdd  sg13_lv_pmos w=4u   l=1u               $ weak inversion, low headroom
 XMbiasp   bias  pgate vdd   vdd  sg13_lv_pmos w=24u  l=1u   ng=6        $ 6x reference, 30 uA slews the divider up in 20 ns
 XMoffp    pgate en    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u
-XMreplica bias  bias  offset offset sg13_hv_nmos w=15u l=0.45u ng=2     $ follower's mean current density
-XRoffset  offset vss  vss        rhigh        w=0.5u l=3.3u             $ 9 kohm, 0.27 V sets the det level
+XMreplica bias  bias  vss   vss  sg13_hv_nmos w=30u  l=0.45u ng=4       $ follower's mean current density
 XCbias    bias  vss              cap_cmim     w=12u  l=12u              $ holds bias against RF through Rgate
 
 * Divider
-XCtop     div   sense            cap_cmim     w=12u  l=12u              $ bottom plate on the 50 ohm port
-XCbottom  div   vss              cap_cmim     w=9u   l=9u               $ ratio near 0.5 with the follower gate
-XRgate    bias  div   vss        rhigh        w=0.5u l=3.6u             $ 10 kohm, 5 ns with the divider
-Cplate    sense vss  12f                                                $ estimate, Ctop plate to substrate
+* The follower's own gate is the bottom of the divider, so det gains about 0.85 V per volt at rf_out.
+* A larger Ctop would lift det at fast into the follower's compression near vdd.
+XCtop     div   sense            cap_cmim     w=20u  l=20u              $ 0.6 pF, bottom plate on the 50 ohm port
+XRgate    bias  div   vss        rhigh        w=0.5u l=3.6u             $ 10 kohm
+Cplate    sense vss  32f                                                $ estimate, Ctop plate to substrate
 Cwdiv     div   vss  5f                                                 $ estimate, wiring
 
 * Follower and hold
 * The follower sits in an isolated p-well with its body at its source, so its gain stays near one.
-XMfollow  vdd   div   hold  hold sg13_hv_nmos w=60u  l=0.45u ng=12      $ near weak inversion at the 120 uA mean
-XChold    hold  vss              cap_cmim     w=26u  l=26u              $ 1 pF, 50 mV sawtooth at 120 uA
-Cwell     hold  vss  30f                                                $ estimate, p-well to deep n-well
+XMfollow  vdd   div   hold  hold sg13_hv_nmos w=120u l=0.45u ng=24      $ wide, so the peak current needs little overdrive
+XChold    hold  vss              cap_cmim     w=37u  l=37u              $ 2 pF, 25 mV sawtooth at 120 uA
+Cwell     hold  vss  60f                                                $ estimate, p-well to deep n-well
 
 * Ripple filter
 * Two 1 ns sections cut the 2.44 GHz ripple 200 times and add little to the settling.

@@ -11,56 +11,80 @@ XMN   out in vss vss     sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/5u))}
 .ends pa_inv
 
 * ---------------------------------------------------------------------------
-* Two-input NAND
+* Inverter forced high while en is low
 * ---------------------------------------------------------------------------
-.subckt pa_nand2 a b out vdd vss
-XMPA  out a vdd vdd      sg13_lv_pmos w=1u l=0.13u
-XMPB  out b vdd vdd      sg13_lv_pmos w=1u l=0.13u
-XMNA  out a x vss        sg13_lv_nmos w=1u l=0.13u
-XMNB  x b vss vss        sg13_lv_nmos w=1u l=0.13u
+.subckt pa_gated_inv in en out vdd vss wn=1u wp=2u
+XMP   out in vdd vdd     sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/5u))}
+XMPE  out en vdd vdd     sg13_lv_pmos w=1u l=0.13u
+XMN   out in x vss       sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/5u))}
+XMNE  x en vss vss       sg13_lv_nmos w={3*wn} l=0.13u ng={max(1,floor(3*wn/5u))}
+.ends pa_gated_inv
+
+* ---------------------------------------------------------------------------
+* Two-input NAND and NOR
+* ---------------------------------------------------------------------------
+.subckt pa_nand2 a b out vdd vss wn=1u wp=1u
+XMPA  out a vdd vdd      sg13_lv_pmos w={wp} l=0.13u
+XMPB  out b vdd vdd      sg13_lv_pmos w={wp} l=0.13u
+XMNA  out a x vss        sg13_lv_nmos w={wn} l=0.13u
+XMNB  x b vss vss        sg13_lv_nmos w={wn} l=0.13u
 .ends pa_nand2
+
+.subckt pa_nor2 a b out vdd vss wn=1u wp=2u
+XMPA  x a vdd vdd        sg13_lv_pmos w={wp} l=0.13u
+XMPB  out b x vdd        sg13_lv_pmos w={wp} l=0.13u
+XMNA  out a vss vss      sg13_lv_nmos w={wn} l=0.13u
+XMNB  out b vss vss      sg13_lv_nmos w={wn} l=0.13u
+.ends pa_nor2
 
 * ---------------------------------------------------------------------------
 * Driver
 * ---------------------------------------------------------------------------
-.subckt pa_driver rf_in en gate_p gate_n rf_on vdd vss
+* wfinal is the final stage's pmos width and scales with the core's switch
+* width, 56u for a 320u switch. The final nmos, the head and the bleed
+* resistors follow it, so overlap and turn-off time stay put.
+.subckt pa_driver rf_in en gate_p gate_n rf_on vdd vss wfinal=84u
 
 * true path, four stages
 XP0   rf_in p1 vdd vss   pa_inv wn=1u wp=2u                  ; light load on the 50 ohm source
-XP1   p1 p2 vdd vss      pa_inv wn=3u wp=6u
-XP2   p2 c vdd vss       pa_inv wn=10u wp=20u                ; fan-out near three into the final stage
+XP1   p1 act p2 vdd vss  pa_gated_inv wn=3u wp=6u
+XP2   p2 c vdd vss       pa_inv wn=10u wp=20u
 
 * complement path, a pass gate in place of the first inverter
-XTGN  rf_in vdd n0 vss   sg13_lv_nmos w=0.7u l=0.13u         ; sized for one inverter delay
-XTGP  rf_in vss n0 vdd   sg13_lv_pmos w=1.4u l=0.13u
-XN0   n0 n1 vdd vss      pa_inv wn=3u wp=6u
+XTGN  rf_in vdd n0 vss   sg13_lv_nmos w=0.65u l=0.13u        ; skew between the paths moves 5 ps per 0.1u
+XTGP  rf_in vss n0 vdd   sg13_lv_pmos w=1.3u l=0.13u
+XN0   n0 act n1 vdd vss  pa_gated_inv wn=3u wp=6u
 XN1   n1 e vdd vss       pa_inv wn=10u wp=20u
 
-* weak latch aligns the two final-stage inputs
-XXCE  c e vdd vss        pa_inv wn=2u wp=4u
-XXEC  e c vdd vss        pa_inv wn=2u wp=4u
+* weak latch aligns the two final-stage inputs, released while idle
+XXCE  c act_b e vdd vss  pa_nor2 wn=2u wp=8u
+XXEC  e act_b c vdd vss  pa_nor2 wn=2u wp=8u
 
 * final stage on a switched rail
-XFPP  gate_p c rail vdd  sg13_lv_pmos w=80u l=0.13u ng=16    ; 0.5 pF switch gate in 25 ps
-XFPN  gate_p c foot vss  sg13_lv_nmos w=40u l=0.13u ng=8
-XFNP  gate_n e rail vdd  sg13_lv_pmos w=80u l=0.13u ng=16
-XFNN  gate_n e foot vss  sg13_lv_nmos w=40u l=0.13u ng=8
-XHEAD rail act_b vdd vdd sg13_lv_pmos w=240u l=0.13u ng=48   ; 2 ohm, shared by both outputs
-XFOOT foot act vss vss   sg13_lv_nmos w=120u l=0.13u ng=24
+* The nmos is weaker than the pmos, so each gate rises before the other
+* falls and the switches make before they break.
+XFPP  gate_p c rail vdd  sg13_lv_pmos w={wfinal} l=0.13u ng={floor(wfinal/5u)}
+XFPN  gate_p c vss vss   sg13_lv_nmos w={wfinal*4/7} l=0.13u ng={floor(wfinal*4/35u)}
+XFNP  gate_n e rail vdd  sg13_lv_pmos w={wfinal} l=0.13u ng={floor(wfinal/5u)}
+XFNN  gate_n e vss vss   sg13_lv_nmos w={wfinal*4/7} l=0.13u ng={floor(wfinal*4/35u)}
+XHEAD rail hold_b vdd vdd sg13_lv_pmos w={6*wfinal} l=0.13u ng={floor(6*wfinal/5u)}
 CRAIL rail vss           60f                                 ; wiring, estimate
-CFOOT foot vss           40f                                 ; wiring, estimate
 
 * slow common turn-off
-* With the rail and foot open, only these weak devices discharge the switch
-* gates, so the choke current decays through the channels over about 10 ns.
-XBLP  gate_p act_b vss vss sg13_lv_nmos w=0.3u l=1.5u
-XBLN  gate_n act_b vss vss sg13_lv_nmos w=0.3u l=1.5u
+* Idle forces c and e low, so both gates hang on the rail. The weak pull-up
+* on hold_b then opens the head over about 2 ns, and the bleeds take both
+* gates down together, so the choke current decays through the channels.
+XHI   act hold_b vdd vss pa_inv wn=2u wp=2u
+XBSP  gate_p hold_b bp vss sg13_lv_nmos w=2u l=0.13u
+XBSN  gate_n hold_b bn vss sg13_lv_nmos w=2u l=0.13u
+XRBP  bp vss vss         rppd w=0.5u l={8u*56u/wfinal}       ; 4.2 kohm against about 0.8 pF a gate
+XRBN  bn vss vss         rppd w=0.5u l={8u*56u/wfinal}
 
 * RF sense
 * Each node is recharged in its own half cycle and leaks away in about
 * 1 ns, so rf_on falls whether the input stops high or low.
 XSHP  seen_hi p1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XSLP  seen_lo p2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XSLP  seen_lo rf_in vdd vdd sg13_lv_pmos w=1u l=0.13u
 XSHL  seen_hi vdd vss vss sg13_lv_nmos w=0.15u l=4u          ; leak near 5 uA
 XSLL  seen_lo vdd vss vss sg13_lv_nmos w=0.15u l=4u
 CSH   seen_hi vss        5f                                  ; wiring, estimate
@@ -69,6 +93,6 @@ XSN   seen_hi seen_lo rf_on_b vdd vss pa_nand2
 XSI   rf_on_b rf_on vdd vss pa_inv wn=1u wp=2u
 
 * enable
-XEN   rf_on en act_b vdd vss pa_nand2
+XEN   rf_on en act_b vdd vss pa_nand2 wn=2u wp=2u
 XEI   act_b act vdd vss  pa_inv wn=4u wp=8u
 .ends pa_driver

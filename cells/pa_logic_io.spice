@@ -5,9 +5,9 @@
 .subckt pa_logic_io
 + clk rst_n en rf_on better
 + clk_d rst_n_d en_d rf_on_d better_d
-+ code3_d code2_d code1_d code0_d trim3_d trim2_d trim1_d trim0_d
++ code3_d code2_d code1_d code0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
 + track_best_d track_now_d strobe_d done_d
-+ code3 code2 code1 code0 trim3 trim2 trim1 trim0
++ code3 code2 code1 code0 trim5 trim4 trim3 trim2 trim1 trim0
 + track_best track_best_b track_now track_now_b strobe done
 + vdd vss
 
@@ -43,14 +43,18 @@ Xcode0_2        code0_m        code0          vdd vss pa_logic_io_inverter  wn=3
 * Comparator trim
 * ---------------------------------------------------------------------------
 
+Xtrim5_1        trim5_d        trim5_m        vdd vss pa_logic_io_inverter  wn=0.3u   wp=0.6u        ; minimum drive
+Xtrim5_2        trim5_m        trim5          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static trim gates
+Xtrim4_1        trim4_d        trim4_m        vdd vss pa_logic_io_inverter  wn=0.3u   wp=0.6u        ; minimum drive
+Xtrim4_2        trim4_m        trim4          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static trim gates
 Xtrim3_1        trim3_d        trim3_m        vdd vss pa_logic_io_inverter  wn=0.3u   wp=0.6u        ; minimum drive
-Xtrim3_2        trim3_m        trim3          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static 30 fF trim gates
+Xtrim3_2        trim3_m        trim3          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static trim gates
 Xtrim2_1        trim2_d        trim2_m        vdd vss pa_logic_io_inverter  wn=0.3u   wp=0.6u        ; minimum drive
-Xtrim2_2        trim2_m        trim2          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static 30 fF trim gates
+Xtrim2_2        trim2_m        trim2          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static trim gates
 Xtrim1_1        trim1_d        trim1_m        vdd vss pa_logic_io_inverter  wn=0.3u   wp=0.6u        ; minimum drive
-Xtrim1_2        trim1_m        trim1          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static 30 fF trim gates
+Xtrim1_2        trim1_m        trim1          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static trim gates
 Xtrim0_1        trim0_d        trim0_m        vdd vss pa_logic_io_inverter  wn=0.3u   wp=0.6u        ; minimum drive
-Xtrim0_2        trim0_m        trim0          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static 30 fF trim gates
+Xtrim0_2        trim0_m        trim0          vdd vss pa_logic_io_inverter  wn=0.5u   wp=1u          ; static trim gates
 
 * ---------------------------------------------------------------------------
 * Track-and-hold controls
@@ -89,6 +93,8 @@ Cw_code3        code3         vss  10f  ; longer route to the bank
 Cw_code2        code2         vss  10f
 Cw_code1        code1         vss  10f
 Cw_code0        code0         vss  10f
+Cw_trim5        trim5         vss  5f
+Cw_trim4        trim4         vss  5f
 Cw_trim3        trim3         vss  5f
 Cw_trim2        trim2         vss  5f
 Cw_trim1        trim1         vss  5f

@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* pa_output.spice   chokes, tank inductor and lumped balun
+* pa_output.spice   drain chokes and transformer balun
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
@@ -17,29 +17,25 @@ R1    m b                {6.2832*f0*l*lspread/q}
 * Drain choke
 * ---------------------------------------------------------------------------
 .subckt pa_choke vdd drain
-XL    vdd drain          pa_inductor l=6n                    ; 6 ohm series, 2 mW of DC loss a pair at typical
+XL    vdd drain          pa_inductor l=6n                    ; 6.1 ohm series, about 7 % of the supply at slow
 .ends pa_choke
 
 * ---------------------------------------------------------------------------
-* Tank inductor across the drains
+* Transformer balun, drains to the 50 ohm port
 * ---------------------------------------------------------------------------
-.subckt pa_tank drain_p drain_n
-XL    drain_p drain_n    pa_inductor l=6.5n                  ; with the chokes, 3.1 nH seen by the off drain
-.ends pa_tank
-
-* ---------------------------------------------------------------------------
-* Lattice balun, 200 ohm differential to 50 ohm
-* ---------------------------------------------------------------------------
-* Each arm is 100 ohm, the geometric mean of the two ports. The blocks sit
-* with their bottom plates at vss or at the 50 ohm port, where the plate
-* capacitance does not detune an arm.
+* The primary across the drains is also the tank inductor. Coupling 0.75
+* and the inter-winding capacitance are assumed values, not kit data. The
+* winding capacitance is split between the two hot ends, so common mode
+* on the drains reaches the port as it would on silicon.
 .subckt pa_balun drain_p drain_n rf_out vss
-XCA   drain_p vss        cap_cmim w=20.8u l=20.8u            ; 0.65 pF arm
-XLA   drain_p rf_int     pa_inductor l=6.52n                 ; 100 ohm arm
-XCB   rf_int drain_n     cap_cmim w=20.8u l=20.8u            ; 0.65 pF arm, bottom plate at the drain
-CCBS  drain_n vss        65f                                 ; plate to substrate, estimate
-XLB   drain_n mb         pa_inductor l=6.95n                 ; 100 ohm arm plus the block's 6 ohm
-XBLB  mb vss             cap_cmim w=80u l=80u                ; 9.6 pF DC block, bottom plate at vss
-XBLO  rf_int rf_out      cap_cmim w=57u l=57u                ; 4.9 pF DC block to the load
-CBLOS rf_out vss         490f                                ; plate to substrate, estimate
+.param lpri=6.5n turns=1.3 kcouple=0.75
+LPRI  drain_p pm         {lpri*lspread}                      ; 6.5 nH, rings with about 0.6 pF a drain
+RPRI  pm drain_n         {6.2832*2.44e9*lpri*lspread/15}
+LSEC  sec sm             {lpri*lspread/(turns*turns)}        ; 3.8 nH, 50 ohm seen as about 230 ohm across the drains
+RSEC  sm vss             {6.2832*2.44e9*lpri*lspread/(turns*turns*15)}
+KBAL  LPRI LSEC          {kcouple}
+CWPS  drain_p sec        40f                                 ; inter-winding, estimate
+CWNS  drain_n vss        40f                                 ; inter-winding to the grounded end, estimate
+XCSER sec rf_out         cap_cmim w=31.6u l=31.6u            ; 1.5 pF, tunes out the leakage inductance
+CSERS rf_out vss         150f                                ; bottom plate to substrate, estimate
 .ends pa_balun

@@ -55,6 +55,65 @@ fix that went in. The runs are schematic runs at the corner named.
    the crest and the peak node sat below the gate. A smaller diode (10 um by
    10 um) now works into a 1 pF hold.
 
+1.8 Bootstrap still cannot start on the retuned network
+   With the cascode gate at vdd the real stack in the transformer network
+   drives the drain to only 1.41 V at slow (design run, ideal drive), so the
+   rectified peak stays below the gate. The start-up pump was kept.
+
+1.9 Pump too weak at slow
+   The pump's hv pmos output switches had only vdd of overdrive against a
+   threshold near 0.75 V at ss, and the isolated wells of both cascodes
+   hung on its output. The boost reached 1.2 V at slow after 150 ns and the
+   amplifier never started (+3.6 dBm). The switches are now lv pmos, the
+   pump caps and nmos are larger, and the cascode wells sit on vdd. The
+   gate now settles within 150 ns at slow.
+
+1.10 Gate clamp from hv diodes too soft
+   Two sg13_hv diodes in series held 1.75 V to 2.3 V over the corners and
+   currents of interest. Three sg13_lv diodes hold 1.55 V at slow and
+   1.7 V at fast.
+
+1.11 Real stack far below the ideal switch
+   Every stack tried in the transformer network at slow, with ideal drive
+   and an ideal cascode gate, reached 20 % to 30 % drain efficiency against
+   49 % for an ideal 7 ohm switch. The cascode's channel and gate
+   capacitance at the switch node are charged through its channel on every
+   cycle, and the on cascode measures about 9 ohm at slow. Wider, narrower,
+   higher gates and an alpha of 0.25 or 0.5 were tried (doc/sizing.rst,
+   section 2). Not fixed.
+
+1.12 Drive too slow at slow for a switching waveform
+   In the whole circuit at slow and code 8 the switch gate swings as a near
+   sine with about 110 ps edges (10 % to 90 %), and the drain peaks at only
+   1.7 vdd. The driver's final stage was widened from 56 um to 84 um of
+   pmos, which gained 0.8 dB at slow, and 6.3 mW at tt is the price. Ideal
+   drive still gives 0.5 dB more. Not fixed.
+
+1.13 Bank moves the slow corner little
+   With the drive and stack above, the whole range of codes moves the output
+   at slow by 0.34 dB and the PAE by 1.3 points (design run, fixed code),
+   because the drain is not resonance-dominated.
+
+1.14 Bank ratio of 1.3
+   The first bank's k = 0.6 divider made its fixed part three times its
+   span. The divider was removed and each bit got shunt switches to vss
+   (bank bench). The first sizing (56 um series, 14 um shunts, 200 kohm
+   node resistors a unit) still gave 2.24 at tt, because the off node
+   carried the switch's large-signal capacitance plus the shunts, plate and
+   resistor parasitics. Sizing the switches down to Q 23 at slow_cold gives
+   2.49. A gate rail above vdd would reach 3 and is not built.
+
+1.15 Bank gate bounce at fast
+   The off gate of a bank switch bounced from -0.23 V to +0.16 V through
+   the hv overlap and put 1.56 V on the lv gate driver's pmos. The gate
+   drivers are three times stronger, and the stress bench reads 0.92 of
+   the rating there.
+
+1.16 Bank bias too slow to follow a code step
+   A fixed 100 kohm and 300 kohm off-bias divider settled the MSB's nodes
+   in about 90 ns, past the 30 ns code settle. The bias resistors scale as
+   one over the bit's weight (about 18 ns).
+
 2. Driver
 ---------
 
@@ -72,6 +131,24 @@ fix that went in. The runs are schematic runs at the corner named.
    fan-out of ten into its last stage, and gate_n swung only 0.61 V at
    slow_cold. Both paths now have four delay elements, the first of the
    complement path a pass gate.
+
+2.4 Turn-off over 40 ns
+   Opening the driver's head left the low gate low, and the weak bleeders
+   emptied the high gate in over 40 ns. Both gates are now forced to the
+   rail while idle and then bled together through matched rppd resistors
+   (8 ns to 13 ns, driver bench).
+
+2.5 Gate ripple while disabled
+   A first fix opened the rail and tied the gates through small pmos, but
+   the split nodes kept toggling when en fell with RF running and put
+   0.16 V of antiphase ripple on the falling gates at tt. The second stage
+   is now gated so that the split nodes stop.
+
+2.6 Gated second stage as a NAND stalled the complement path
+   A NAND2 with 6 um series nmos loaded the pass gate so much that at
+   slow_cold its output swung from 0.1 V to 0.95 V and gate_n did not
+   switch. A gated inverter with a 3 um input device over a wide enable
+   nmos replaced it.
 
 3. Calibration path
 -------------------

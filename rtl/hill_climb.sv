@@ -4,35 +4,42 @@
 
 `timescale 1ns/1ps
 
-module hill_climb (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       en,
-    input  logic       rf_on,
-    input  logic       better,
-    output logic [3:0] code,
-    output logic [3:0] trim,
-    output logic       track_best,
-    output logic       track_now,
-    output logic       strobe,
-    output logic       done
+module hill_climb #(
+    parameter int TRIM_BITS = 6
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 en,
+    input  logic                 rf_on,
+    input  logic                 better,
+    output logic [3:0]           code,
+    output logic [TRIM_BITS-1:0] trim,
+    output logic                 track_best,
+    output logic                 track_now,
+    output logic                 strobe,
+    output logic                 done
 );
 
     // -----------------------------------------------------------------------
     // Constants
     // -----------------------------------------------------------------------
 
-    localparam logic [3:0] MID_CODE      = 4'd8;
-    localparam logic [4:0] WAIT_CYCLES   = 5'd25;
-    localparam logic [4:0] SETTLE_CYCLES = 5'd3;
-    localparam logic [3:0] MAX_SAMPLES   = 4'd12;
+    // The schedule counts 10 ns cycles from go. The trim takes 18 cycles
+    // when every vote ends after two strobes and then ends just as the climb
+    // is due, 250 ns after en and rf_on. A third strobe delays the climb.
+    localparam logic [3:0]           MID_CODE     = 4'd8;
+    localparam logic [TRIM_BITS-1:0] MID_TRIM     = 1 << (TRIM_BITS - 1);
+    localparam logic [4:0]           TRIM_START   = 5'd2;
+    localparam logic [4:0]           CLIMB_START  = 5'd21;
+    localparam logic [1:0]           TRACK_CYCLES = 2'd3;
+    localparam logic [3:0]           MAX_SAMPLES  = 4'd12;
 
     typedef enum logic [3:0] {
         IDLE,
         WAIT,
         TRIM_TRACK,
         TRIM_STROBE,
-        SETTLE,
+        TRIM_DONE,
         TRACK,
         STROBE,
         COPY,
@@ -73,32 +80,68 @@ module hill_climb (
     assign go = en_sync[1] && rf_on_sync[1];
 
     // -----------------------------------------------------------------------
+    // Comparator clock
+    // -----------------------------------------------------------------------
+
+    // The strobe is gated onto the low half of clk. The holds and the trim
+    // change on the rising edge and have half a period to settle before the
+    // latch fires, and better is stable again when the next rising edge reads
+    // it. strobe_enable only changes while clk is high, so no glitch reaches
+    // the comparator.
+    logic strobe_enable;
+
+    assign strobe = strobe_enable & ~clk;
+
+    // -----------------------------------------------------------------------
     // State
     // -----------------------------------------------------------------------
 
-    state_t     state,        state_next;
-    logic [4:0] count,        count_next;
-    logic [3:0] trim_bit,     trim_bit_next;
-    logic [3:0] samples,      samples_next;
-    logic       first,        first_next;
-    logic       up,           up_next;
-    logic       reversed,     reversed_next;
-    logic       finish,       finish_next;
-    logic [3:0] best_code,    best_code_next;
-    logic [3:0] target,       target_next;
-    logic [3:0] code_next;
-    logic [3:0] trim_next;
-    logic       track_best_next;
-    logic       track_now_next;
-    logic       strobe_next;
-    logic       done_next;
+    state_t               state,         state_next;
+    logic [4:0]           timer,         timer_next;
+    logic [1:0]           count,         count_next;
+    logic [1:0]           votes,         votes_next;
+    logic [1:0]           strobes,       strobes_next;
+    logic [TRIM_BITS-1:0] trim_bit,      trim_bit_next;
+    logic [3:0]           samples,       samples_next;
+    logic                 up,            up_next;
+    logic                 reversed,      reversed_next;
+    logic                 finish,        finish_next;
+    logic [3:0]           best_code,     best_code_next;
+    logic [3:0]           target,        target_next;
+    logic [3:0]           code_next;
+    logic [TRIM_BITS-1:0] trim_next;
+    logic                 track_best_next;
+    logic                 track_now_next;
+    logic                 strobe_enable_next;
+    logic                 done_next;
 
     // -----------------------------------------------------------------------
-    // Decisions
+    // Majority of three strobes
+    // -----------------------------------------------------------------------
+
+    // The vote ends as soon as two strobes agree, since a third cannot
+    // change the outcome.
+    logic [1:0] votes_read;
+    logic [1:0] strobes_read;
+    logic       decided;
+    logic       verdict;
+
+    assign votes_read   = votes + {1'b0, better};
+    assign strobes_read = strobes + 2'd1;
+    assign decided      = votes_read == 2'd2 || strobes_read - votes_read == 2'd2;
+    assign verdict      = votes_read == 2'd2;
+
+    logic last_trim_bit;
+
+    assign last_trim_bit = trim_bit[0];
+
+    // -----------------------------------------------------------------------
+    // Climb step
     // -----------------------------------------------------------------------
 
     // The carry bit of a 5-bit step marks a code outside 0 to 15.
     logic       take;
+    logic       first;
     logic [3:0] best_taken;
     logic [4:0] ahead;
     logic [4:0] behind;
@@ -106,122 +149,168 @@ module hill_climb (
     logic [3:0] behind_code;
     logic       ahead_valid;
     logic       behind_valid;
-    logic [3:0] trim_decided;
-    logic       last_trim_bit;
     logic       last_sample;
 
-    assign take          = first || better;
-    assign best_taken    = take ? code : best_code;
-    assign ahead         = up ? {1'b0, best_taken} + 5'd1 : {1'b0, best_taken} - 5'd1;
-    assign behind        = up ? {1'b0, best_taken} - 5'd1 : {1'b0, best_taken} + 5'd1;
-    assign ahead_code    = ahead[3:0];
-    assign behind_code   = behind[3:0];
-    assign ahead_valid   = !ahead[4];
-    assign behind_valid  = !behind[4];
-    assign trim_decided  = better ? trim : trim & ~trim_bit;
-    assign last_trim_bit = trim_bit[0];
-    assign last_sample   = samples == MAX_SAMPLES - 4'd1;
+    assign first        = samples == 4'd0;
+    assign take         = first || verdict;
+    assign best_taken   = take ? code : best_code;
+    assign ahead        = up ? {1'b0, best_taken} + 5'd1 : {1'b0, best_taken} - 5'd1;
+    assign behind       = up ? {1'b0, best_taken} - 5'd1 : {1'b0, best_taken} + 5'd1;
+    assign ahead_code   = ahead[3:0];
+    assign behind_code  = behind[3:0];
+    assign ahead_valid  = !ahead[4];
+    assign behind_valid = !behind[4];
+    assign last_sample  = samples == MAX_SAMPLES - 4'd1;
+
+    logic       step_finish;
+    logic       step_reverse;
+    logic [3:0] step_target;
+
+    always_comb begin
+        step_finish  = 1'b0;
+        step_reverse = 1'b0;
+        step_target  = best_taken;
+        if (last_sample) begin
+            step_finish = 1'b1;
+        end else if (take && ahead_valid) begin
+            step_target = ahead_code;
+        end else if (!reversed && behind_valid) begin
+            step_reverse = 1'b1;
+            step_target  = behind_code;
+        end else begin
+            step_finish = 1'b1;
+        end
+    end
 
     // -----------------------------------------------------------------------
     // Next state
     // -----------------------------------------------------------------------
 
     always_comb begin
-        state_next      = state;
-        count_next      = count;
-        trim_bit_next   = trim_bit;
-        samples_next    = samples;
-        first_next      = first;
-        up_next         = up;
-        reversed_next   = reversed;
-        finish_next     = finish;
-        best_code_next  = best_code;
-        target_next     = target;
-        code_next       = code;
-        trim_next       = trim;
-        track_best_next = 1'b0;
-        track_now_next  = 1'b0;
-        strobe_next     = 1'b0;
-        done_next       = done;
+        state_next         = state;
+        timer_next         = (state == IDLE || timer == 5'h1f) ? timer : timer + 5'd1;
+        count_next         = count;
+        votes_next         = votes;
+        strobes_next       = strobes;
+        trim_bit_next      = trim_bit;
+        samples_next       = samples;
+        up_next            = up;
+        reversed_next      = reversed;
+        finish_next        = finish;
+        best_code_next     = best_code;
+        target_next        = target;
+        code_next          = code;
+        trim_next          = trim;
+        track_best_next    = 1'b0;
+        track_now_next     = 1'b0;
+        strobe_enable_next = 1'b0;
+        done_next          = done;
 
         case (state)
             IDLE: begin
-                if (go) begin
-                    state_next = WAIT;
-                    count_next = WAIT_CYCLES - 5'd1;
-                end
+                timer_next     = 5'd0;
+                samples_next   = 4'd0;
+                up_next        = 1'b1;
+                reversed_next  = 1'b0;
+                finish_next    = 1'b0;
+                best_code_next = MID_CODE;
+                if (go) state_next = WAIT;
             end
 
             WAIT: begin
-                if (count == 5'd0) begin
+                if (timer == TRIM_START) begin
                     state_next      = TRIM_TRACK;
-                    trim_bit_next   = 4'b1000;
-                    trim_next       = 4'b1000;
+                    trim_bit_next   = MID_TRIM;
+                    trim_next       = MID_TRIM;
                     track_best_next = 1'b1;
                     track_now_next  = 1'b1;
-                end else begin
-                    count_next = count - 5'd1;
                 end
             end
 
+            // Both holds track det with the bit under test set.
             TRIM_TRACK: begin
-                state_next  = TRIM_STROBE;
-                strobe_next = 1'b1;
+                state_next         = TRIM_STROBE;
+                votes_next         = 2'd0;
+                strobes_next       = 2'd0;
+                strobe_enable_next = 1'b1;
             end
 
+            // A better verdict on equal holds means the now side still wins,
+            // so the bit stays set to add width on the best side.
             TRIM_STROBE: begin
-                trim_next = trim_decided;
-                if (last_trim_bit) begin
-                    state_next     = SETTLE;
-                    count_next     = SETTLE_CYCLES - 5'd1;
-                    samples_next   = 4'd0;
-                    first_next     = 1'b1;
-                    up_next        = 1'b1;
-                    reversed_next  = 1'b0;
-                    finish_next    = 1'b0;
-                    best_code_next = MID_CODE;
-                    target_next    = MID_CODE;
+                votes_next   = votes_read;
+                strobes_next = strobes_read;
+                if (!decided) begin
+                    strobe_enable_next = 1'b1;
                 end else begin
-                    state_next      = TRIM_TRACK;
-                    trim_bit_next   = trim_bit >> 1;
-                    trim_next       = trim_decided | (trim_bit >> 1);
+                    trim_next = verdict ? trim : trim & ~trim_bit;
+                    if (last_trim_bit) begin
+                        state_next = TRIM_DONE;
+                    end else begin
+                        state_next      = TRIM_TRACK;
+                        trim_bit_next   = trim_bit >> 1;
+                        trim_next       = (verdict ? trim : trim & ~trim_bit) | (trim_bit >> 1);
+                        track_best_next = 1'b1;
+                        track_now_next  = 1'b1;
+                    end
+                end
+            end
+
+            // The climb waits for its start time. The first sample at
+            // mid-scale is copied without a comparison.
+            TRIM_DONE: begin
+                if (timer >= CLIMB_START) begin
+                    state_next      = COPY;
+                    samples_next    = 4'd1;
+                    finish_next     = step_finish;
+                    best_code_next  = code;
+                    target_next     = step_target;
                     track_best_next = 1'b1;
-                    track_now_next  = 1'b1;
                 end
             end
 
-            SETTLE: begin
-                if (count == 5'd0) begin
-                    state_next     = TRACK;
-                    track_now_next = 1'b1;
-                end else begin
-                    count_next = count - 5'd1;
-                end
-            end
-
-            // The first sample at mid-scale is copied without a comparison.
+            // The present code settles while the now hold tracks det.
             TRACK: begin
-                state_next  = STROBE;
-                strobe_next = !first;
+                if (count == 2'd0) begin
+                    state_next         = STROBE;
+                    votes_next         = 2'd0;
+                    strobes_next       = 2'd0;
+                    strobe_enable_next = 1'b1;
+                end else begin
+                    count_next     = count - 2'd1;
+                    track_now_next = 1'b1;
+                end
             end
 
-            // better is read from the comparator's SR latch on the edge that
-            // ends the strobe cycle, one clock period after strobe rose.
+            // A better code is copied into the best hold before the code
+            // moves. A worse code moves on at once.
             STROBE: begin
-                state_next      = COPY;
-                track_best_next = take;
-                best_code_next  = best_taken;
-                samples_next    = samples + 4'd1;
-                if (last_sample) begin
-                    finish_next = 1'b1;
-                end else if (take && ahead_valid) begin
-                    target_next = ahead_code;
-                end else if (!reversed && behind_valid) begin
-                    reversed_next = 1'b1;
-                    up_next       = !up;
-                    target_next   = behind_code;
+                votes_next   = votes_read;
+                strobes_next = strobes_read;
+                if (!decided) begin
+                    strobe_enable_next = 1'b1;
                 end else begin
-                    finish_next = 1'b1;
+                    samples_next   = samples + 4'd1;
+                    best_code_next = best_taken;
+                    target_next    = step_target;
+                    finish_next    = step_finish;
+                    if (step_reverse) begin
+                        reversed_next = 1'b1;
+                        up_next       = !up;
+                    end
+                    if (verdict) begin
+                        state_next      = COPY;
+                        track_best_next = 1'b1;
+                    end else if (step_finish) begin
+                        state_next = SETTLED;
+                        code_next  = best_taken;
+                        done_next  = 1'b1;
+                    end else begin
+                        state_next     = TRACK;
+                        count_next     = TRACK_CYCLES - 2'd1;
+                        code_next      = step_target;
+                        track_now_next = 1'b1;
+                    end
                 end
             end
 
@@ -229,15 +318,15 @@ module hill_climb (
             // The detector takes nanoseconds to follow, so the best hold
             // keeps the level of the code it copied.
             COPY: begin
-                first_next = 1'b0;
                 if (finish) begin
                     state_next = SETTLED;
                     code_next  = best_code;
                     done_next  = 1'b1;
                 end else begin
-                    state_next = SETTLE;
-                    count_next = SETTLE_CYCLES - 5'd1;
-                    code_next  = target;
+                    state_next     = TRACK;
+                    count_next     = TRACK_CYCLES - 2'd1;
+                    code_next      = target;
+                    track_now_next = 1'b1;
                 end
             end
 
@@ -251,13 +340,13 @@ module hill_climb (
 
         // Abort
         if (!go && state != IDLE) begin
-            state_next      = IDLE;
-            code_next       = MID_CODE;
-            trim_next       = 4'd0;
-            track_best_next = 1'b0;
-            track_now_next  = 1'b0;
-            strobe_next     = 1'b0;
-            done_next       = 1'b0;
+            state_next         = IDLE;
+            code_next          = MID_CODE;
+            trim_next          = MID_TRIM;
+            track_best_next    = 1'b0;
+            track_now_next     = 1'b0;
+            strobe_enable_next = 1'b0;
+            done_next          = 1'b0;
         end
     end
 
@@ -267,39 +356,43 @@ module hill_climb (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state      <= IDLE;
-            count      <= 5'd0;
-            trim_bit   <= 4'd0;
-            samples    <= 4'd0;
-            first      <= 1'b0;
-            up         <= 1'b1;
-            reversed   <= 1'b0;
-            finish     <= 1'b0;
-            best_code  <= MID_CODE;
-            target     <= MID_CODE;
-            code       <= MID_CODE;
-            trim       <= 4'd0;
-            track_best <= 1'b0;
-            track_now  <= 1'b0;
-            strobe     <= 1'b0;
-            done       <= 1'b0;
+            state         <= IDLE;
+            timer         <= 5'd0;
+            count         <= 2'd0;
+            votes         <= 2'd0;
+            strobes       <= 2'd0;
+            trim_bit      <= '0;
+            samples       <= 4'd0;
+            up            <= 1'b1;
+            reversed      <= 1'b0;
+            finish        <= 1'b0;
+            best_code     <= MID_CODE;
+            target        <= MID_CODE;
+            code          <= MID_CODE;
+            trim          <= MID_TRIM;
+            track_best    <= 1'b0;
+            track_now     <= 1'b0;
+            strobe_enable <= 1'b0;
+            done          <= 1'b0;
         end else begin
-            state      <= state_next;
-            count      <= count_next;
-            trim_bit   <= trim_bit_next;
-            samples    <= samples_next;
-            first      <= first_next;
-            up         <= up_next;
-            reversed   <= reversed_next;
-            finish     <= finish_next;
-            best_code  <= best_code_next;
-            target     <= target_next;
-            code       <= code_next;
-            trim       <= trim_next;
-            track_best <= track_best_next;
-            track_now  <= track_now_next;
-            strobe     <= strobe_next;
-            done       <= done_next;
+            state         <= state_next;
+            timer         <= timer_next;
+            count         <= count_next;
+            votes         <= votes_next;
+            strobes       <= strobes_next;
+            trim_bit      <= trim_bit_next;
+            samples       <= samples_next;
+            up            <= up_next;
+            reversed      <= reversed_next;
+            finish        <= finish_next;
+            best_code     <= best_code_next;
+            target        <= target_next;
+            code          <= code_next;
+            trim          <= trim_next;
+            track_best    <= track_best_next;
+            track_now     <= track_now_next;
+            strobe_enable <= strobe_enable_next;
+            done          <= done_next;
         end
     end
 

@@ -1,0 +1,58 @@
+tank: off-drain ring with one switch on, codes 0, 8 and 15
+* ---------------------------------------------------------------------------
+* tank.sp   off-drain impedance against frequency, one switch on
+* ---------------------------------------------------------------------------
+
+.include cells/pa_output.spice
+.param code = 8
+.param bit3={floor(code/8)} bit2={floor(code/4)-2*floor(code/8)}
++ bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------------------
+* Supply, gates and code
+* ---------------------------------------------------------------------------
+* gate_p on and gate_n off, as in the half period when drain_n rings. The
+* pump is idle, so the cascode gate sits at its static level.
+Vsupply  sup    0      {vdd}
+Rpackage sup    vdd    0.2
+Vgate_p  gp_s   0      {vdd}
+Rgate_p  gp_s   gate_p 50
+Vgate_n  gn_s   0      0
+Rgate_n  gn_s   gate_n 50
+Vcode3   c3_s   0      {bit3*vdd}
+Vcode2   c2_s   0      {bit2*vdd}
+Vcode1   c1_s   0      {bit1*vdd}
+Vcode0   c0_s   0      {bit0*vdd}
+Rcode3   c3_s   code3  1k
+Rcode2   c2_s   code2  1k
+Rcode1   c1_s   code1  1k
+Rcode0   c0_s   code0  1k
+
+* ---------------------------------------------------------------------------
+* Core, chokes, balun and load
+* ---------------------------------------------------------------------------
+Xcore    gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd 0 pa_core
+Xchp     vdd drain_p pa_choke
+Xchn     vdd drain_n pa_choke
+Xbal     drain_p drain_n rf_out 0 pa_balun
+Rload    rf_out 0 50
+
+* test current into the off drain
+Iprobe   0 drain_n dc 0 ac 1
+
+.control
+set num_threads=1
+foreach code_now 0 8 15
+  alterparam code = $code_now
+  reset
+  ac lin 801 1.2G 5.2G
+  let zmag = abs(v(drain_n))
+  meas ac zpk max zmag
+  meas ac fpk when zmag=zpk
+  let ring_ghz_c{$code_now} = fpk/1e9
+  let zpk_ohm_c{$code_now} = zpk
+  print ring_ghz_c{$code_now} zpk_ohm_c{$code_now}
+end
+.endc
+.end

@@ -1,0 +1,172 @@
+.. ---------------------------------------------------------------------------
+.. sizing.rst   output network, switch stack and cascode bias sizing
+.. ---------------------------------------------------------------------------
+
+Sizing of the stack and output network
+======================================
+
+1. Output network
+-----------------
+
+The lattice balun and separate tank inductor of the first circuit were
+replaced by a transformer balun whose primary lies across the drains and
+also serves as the tank inductor. The runs in this section are design runs
+with ideal switches (a voltage-controlled switch of fixed on-resistance,
+5 ps edges), outside CI, with every inductor a Q 15 series-resistance model
+at the corner's lspread, 6 nH chokes and a 50 ohm load (script
+``sweep/design_runs/ideal_network.py``). They set the network before any
+transistor was resized.
+
+The following table compares the two balun forms at slow (1.08 V, lspread
+1.03) with 5 ohm switches and 0.8 pF on each drain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Network
+     - Pout (dBm)
+     - Supply (mW)
+     - Drain efficiency (%)
+     - Drain at turn-on (V)
+   * - Lattice balun, 6.5 nH tank (first circuit)
+     - 11.86
+     - 35.22
+     - 43.5
+     - 0.28
+   * - Transformer, primary 6.5 nH, turns ratio 1.6, coupling 0.75
+     - 11.11
+     - 24.34
+     - 53.0
+     - -0.21
+
+The transformer was kept. Its coupling factor (0.75) and inter-winding
+capacitance (25 fF in these runs, 40 fF at each hot end in the cell) are
+assumed values, not kit data. In the
+same runs at 7 ohm a turns ratio of 1.3 gave 11.4 dBm at 51.7 % against
+10.6 dBm at 49.3 % for 1.6, so 1.3 was chosen for output margin. With ideal
+7 ohm switches the network reaches zero-voltage switching with about 0.85 pF
+on each drain, and draws 30 mW to 34 mW at tt.
+
+2. Switch stack
+---------------
+
+A second set of design runs used the kit's devices for the stack, with ideal
+gate drive (30 ps edges through 2 ohm) and an ideal DC cascode gate, in the
+transformer network (script ``sweep/design_runs/stack_probe.py``, outside
+CI). Every stack tried lost about half of the ideal-switch efficiency. At
+slow, 320 um of sg13_lv_nmos under 640 um of sg13_hv_nmos with a 1.8 V gate
+gives 9.5 dBm and 26 % drain efficiency, and the stack itself dissipates
+19 mW of the 34 mW drawn. A phase-resolved split of one half shows where
+the loss sits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the period
+     - Cascode loss (mW)
+     - Switch loss (mW)
+   * - Switch on, current rising to 40 mA
+     - 2.8
+     - 0.7
+   * - Turn-off, choke current charging the switch node through the cascode
+     - 2.6
+     - 0.6
+   * - Drain falling, switch node discharging into the drain
+     - -0.2
+     - 0.9
+
+The cascode's channel and gate capacitance at the switch node (about 0.9 pF
+in that run) are charged through its channel on every cycle, and the on
+cascode measures about 9 ohm at slow (4.3 kohm um at 1.7 V of gate). A wider
+cascode lowers the first entry and raises the second, and a higher gate
+moves the switch node up and raises both. Coupling a fraction alpha of the
+drain onto the gate (0.25 and 0.5, with the network retuned for its load)
+lowered the efficiency in every case tried. The following table gives the
+best points of a sweep at slow (lv width, hv width, gate, fixed drain
+capacitance, turns ratio, choke).
+
+.. list-table::
+   :header-rows: 1
+
+   * - lv (um)
+     - hv (um)
+     - Gate (V)
+     - Fixed C (pF)
+     - Pout (dBm)
+     - Drain efficiency (%)
+     - Drain at turn-on (V)
+   * - 480
+     - 640
+     - 1.65
+     - 0.6
+     - 9.73
+     - 29.2
+     - 1.23
+   * - 480
+     - 480
+     - 1.8
+     - 0.3
+     - 9.77
+     - 28.0
+     - 0.78
+   * - 320
+     - 640
+     - 1.8
+     - 0.3
+     - 9.49
+     - 26.2
+     - 0.97
+   * - 320
+     - 640
+     - 1.5
+     - 0.3
+     - 8.75
+     - 27.3
+     - 0.97
+
+The efficiency optimum of the real stack lies away from zero-voltage
+switching. Lowering the fixed capacitance brings the drain at turn-on down
+to 0.5 V to 0.6 V, but the drain then stalls at the switch node's level
+while the cascode hands its charge back, and the efficiency falls by 2 to 3
+points. The width table at slow is therefore the following. The lv switch
+was held at 320 um because 400 um put the driver at 6.9 mW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Target
+     - Value
+   * - Stack on-resistance at slow
+     - 7 ohm or less
+     - about 9 ohm (2.8 ohm lv, about 6 ohm cascode at a 1.6 V gate), not met
+   * - Drain capacitance
+     - what zero-voltage switching needs
+     - 0.35 pF fixed, bank 0.13 pF to 0.34 pF, stack and wiring; ring at
+       1.86 GHz at code 8 (tank bench, tt), below f0
+   * - Bank ratio
+     - 2 or more, aim 3
+     - 2.49 at tt (bank bench)
+   * - Driver at tt
+     - 6 mW or less
+     - 5.54 mW into the switch gates alone (driver bench)
+
+3. Cascode gate bias
+--------------------
+
+With the gate at vdd the stack at slow drives the drain to only 1.41 V, so
+the drain bootstrap alone cannot start (design run, ideal drive). The
+start-up pump is kept, and the gate node is fed by the rectified drain peak
+and the pump, each through its own resistor, and held by three sg13_lv
+diodes in series. The clamp holds the gate near 1.55 V at slow and near
+1.65 V at fast, where the switch node then peaks at 1.41 V (whole-circuit
+design run at code 8). Two sg13_hv diodes were tried first and held 1.75 V
+to 2.3 V, too soft for the fast corner.
+
+4. Time step
+------------
+
+The whole amplifier at code 8 and tt (design run, 150 ns, last 40 periods)
+gave 10.18 dBm with a maximum time step of 1 ps, 2 ps, 4 ps and 8 ps, all
+within 0.01 dB. The run took 216 s, 117 s, 83 s and 90 s of CPU. The benches
+that run the whole amplifier use 4 ps.
