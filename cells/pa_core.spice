@@ -21,12 +21,14 @@ XCG   bias vss           cap_cmim w=45u l=45u                ; 3 pF, holds the g
 CCGS  bias vss           300f                                ; plate to substrate, estimate
 
 * gate clamp
-* Three lv diodes hold the gate near 1.55 V at slow and 1.7 V at fast. Any
+* Three lv diodes hold the gate near 1.55 V at slow and 1.65 V at fast. Any
 * bias that follows the drain peak or vdd would rise further at fast, where
 * the switch node settles just below the gate and must stay within 1.6 V.
-XDC1  bias bias c1 vss   sg13_lv_nmos w=6u l=0.13u
-XDC2  c1 c1 c2 vss       sg13_lv_nmos w=6u l=0.13u
-XDC3  c2 c2 vss vss      sg13_lv_nmos w=6u l=0.13u
+* They are pmos, each in its own n-well at its source, because an nmos
+* diode with its body at vss would see the whole gate on its body.
+XDC1  c1 c1 bias bias    sg13_lv_pmos w=8u l=0.13u
+XDC2  c2 c2 c1 c1        sg13_lv_pmos w=8u l=0.13u
+XDC3  vss vss c2 c2      sg13_lv_pmos w=8u l=0.13u
 
 * drain tuning, fixed part
 XCFX  drain vss          cap_cmim w=8.2u l=8.2u              ; 0.1 pF, puts the PAE optimum at mid-code at tt

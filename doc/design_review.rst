@@ -174,9 +174,11 @@ planned.
 4. Code sweep
 -------------
 
-The sweep holds each of the 16 codes for 160 ns at tt with RF on and prints
-the figures of the last 40 periods (make sweep, schematic, doc/code_sweep.csv
-and doc/code_sweep.png). The following table gives every fourth code.
+The sweep below was run on the first circuit (lattice balun, first bank),
+before the retune of section 5. It held each of the 16 codes for 160 ns at tt
+with RF on and printed the figures of the last 40 periods (make sweep,
+schematic). Its table and plot files were removed with that circuit. The
+following table gives every fourth code.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +233,141 @@ instead of pi vdd, so the core does not reach zero-voltage switching. At
 output than at 160 ns. The sensed quantity, the bank's weight against the
 fixed drain capacitance and the sweep's length all stay open, and the
 corners were not swept.
+
+5. Findings on the first circuit and the revised plan
+-----------------------------------------------------
+
+The second round read the first circuit, and the third pass the stack probe
+and the network option. The retuned circuit (transformer balun, new bank,
+clamped cascode gate, new driver and calibration path) was run through
+``signoff run signoff/lastune.toml`` on the schematic. Design runs with ideal
+switches or drive are named as such and described in doc/sizing.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 26 38
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and outcome
+   * - 16
+     - The tank rang at 2.0 GHz and the stack was hard-switched.
+     - Serious
+     - Transformer balun, bank without divider, fixed drain capacitance cut
+       to 0.1 pF.
+     - cal (search in d_cosim): PAE 23.2 % at tt (first circuit 17.5 %),
+       +7.67 dBm at slow (first circuit +3.65 dBm). Design runs at fixed
+       code put the drain at 1.2 V to 1.9 V at switch turn-on at every code
+       and corner, so the stack is still not switched at zero voltage. Open
+       (signoff/pending, zvs).
+   * - 17
+     - The off-state ring at f0 is not the zero-voltage condition.
+     - Serious
+     - The transient drain at turn-on is the criterion.
+     - tank bench: the small-signal ring lies below f0 at every code, and the
+       transient shows no code with the drain near vss at turn-on. The
+       calibration of the ring against zero-voltage switching could not be
+       made, because no code reaches it. Open.
+   * - 18
+     - The bank's fixed part was three times its span.
+     - Serious
+     - No divider, shunt switches to vss when on, off bias at 0.75 vdd.
+     - bank bench: span 201 fF and Con/Coff 2.49 at tt (2.38 to 2.61 over the
+       corners), Q of every bit 18 at slow and 23 or more at tt and
+       slow_cold. The floor of 2 is met, the aim of 3 is not.
+   * - 19
+     - The power chain assumed a network 0.7 dB better than measured.
+     - Serious
+     - Chain rebuilt from runs with the choke and stack loss priced.
+     - cal at slow prints the supply of each rail (25.6 mW amplifier, 5.0 mW
+       driver, 0.13 mW calibration path). The split into switch, choke and
+       network power is in doc/sizing.rst from the design runs; cal does not
+       print it.
+   * - 20
+     - The cascode gate window rested on a threshold drop the circuit does
+       not show.
+     - Serious
+     - Three-diode lv clamp on the gate.
+     - Whole-circuit design run at fast, code 8: switch node peak 1.41 V with
+       the gate at 1.69 V. stress bench at fast: see signoff/pending or the
+       README's table.
+   * - 21
+     - The capacitance, span and on-resistance rows did not close together.
+     - Serious
+     - One width table at slow (doc/sizing.rst).
+     - Stack on-resistance about 9 ohm at slow against 7 ohm. The PAE is
+       nearly flat over the codes (about one point at tt), so the corner
+       optima are not resolved by the bank. Open.
+   * - 22
+     - Neighbouring codes differed by about 1 mV at the detector.
+     - Serious
+     - det swing raised, 6-bit trim near 0.5 mV, vote over three strobes.
+     - detector bench: det_slope 0.86 at slow (swing 0.76 V). offset bench:
+       untrimmed sigma 3.65 mV over 30 samples at tt, trimmed residual sigma
+       0.23 mV. Output moves by 0.05 dB to 0.1 dB per code, so neighbouring
+       codes still differ by 1 mV or less at det. Open.
+   * - 23
+     - The simulation-time budget did not follow from the schedule.
+     - Serious
+     - 4 ps maximum step (doc/sizing.rst, section 4), reltol 1e-3 in the
+       whole-amplifier benches, trim inside the settling wait.
+     - cal still takes about 20 minutes a corner, because the search runs
+       8 to 11 steps. The stress bench was not split. Open.
+   * - 24
+     - The start-up doubler was added on a mistuned network.
+     - Minor
+     - Bootstrap re-tested, pump kept with a clamp after it.
+     - Design run, ideal drive, gate at vdd: the drain peaks at 1.41 V at
+       slow and the rectified peak stays below the gate, so the bootstrap
+       alone does not start. startup bench with the pump: 80 ns at tt,
+       135 ns at slow, 150 ns at slow_cold, 55 ns at fast.
+   * - 25
+     - A fresh machine could not pass the tests with the README's commands.
+     - Minor
+     - ``make test`` installs the Python packages, CI installs Icarus by apt
+       where it is missing.
+     - ``make test`` on a clean clone with an empty HOME (CI).
+   * - 26
+     - The bootstrap ties the slow gate to the fast stress window.
+     - Serious
+     - Three-diode lv clamp on the gate, fed by the drain peak and the pump.
+     - cal: gate 1.58 V at slow, 1.71 V at slow_cold, 1.70 V at fast. The
+       clamp is flat over the corners rather than falling from slow to fast.
+   * - 27
+     - The alpha gain came with uncounted capacitance.
+     - Serious
+     - Alpha counted in the drain capacitance.
+     - Stack probe at slow (design run) with alpha 0.25 and 0.5 and the
+       network retuned for its load: lower efficiency than no alpha in every
+       case, so no coupling capacitor is used.
+   * - 28
+     - The 1.0 pF row was priced at the 0.8 pF network's efficiency.
+     - Serious
+     - Capacitance row set by the chosen network's ideal-switch run.
+     - Ideal-switch run of the transformer network: zero-voltage switching
+       near 0.85 pF a drain, 30 mW to 34 mW at tt and 49 % to 53 % drain
+       efficiency at slow. With the real stack the efficiency optimum lies
+       away from zero-voltage switching (doc/sizing.rst, section 2).
+   * - 29
+     - The transformer balun changes the load the rows were written at.
+     - Serious
+     - Rows restated at the transformer's load, inter-winding capacitance
+       carried in its model.
+     - cal: h2 -32.9 dBc at tt with coupling 0.75 and 40 fF at each hot end
+       (stretch row, unmet).
+   * - 30
+     - A 4-bit trim at 0.5 mV covered only +-3.75 mV.
+     - Serious
+     - 6-bit trim, successive approximation with a vote of up to three
+       strobes a bit.
+     - offset bench at tt: range -30.7 mV to +17.6 mV, residual sigma
+       0.23 mV over 30 samples. At slow_cold the trim collapses to -6.8 mV to
+       +2.3 mV and lands at codes 55 to 63 (calibration-path bench). Open.
+
+Finding 4 is decided by the whole-circuit design runs at fixed code: at tt
+the output, and so det, falls monotonically from code 0 to code 15 while the
+PAE peaks at code 8, and cal at tt settles on code 0. The detector at rf_out
+does not peak at the PAE optimum, so the sensed quantity must change. This
+stays open on signoff/pending (pae_optimum).

@@ -73,7 +73,14 @@ fix that went in. The runs are schematic runs at the corner named.
    currents of interest. Three sg13_lv diodes hold 1.55 V at slow and
    1.7 V at fast.
 
-1.11 Real stack far below the ideal switch
+1.11 Gate clamp overstressed its own diode
+   The first clamp was three sg13_lv nmos diodes with their bodies at vss.
+   The stress bench at fast put 1.96 V between the top diode's gate and
+   body (1.22 of its rating), because that diode carries the whole gate
+   voltage on its body. The clamp is now three lv pmos diodes, each with its
+   n-well at its own source.
+
+1.12 Real stack far below the ideal switch
    Every stack tried in the transformer network at slow, with ideal drive
    and an ideal cascode gate, reached 20 % to 30 % drain efficiency against
    49 % for an ideal 7 ohm switch. The cascode's channel and gate
@@ -82,19 +89,19 @@ fix that went in. The runs are schematic runs at the corner named.
    higher gates and an alpha of 0.25 or 0.5 were tried (doc/sizing.rst,
    section 2). Not fixed.
 
-1.12 Drive too slow at slow for a switching waveform
+1.13 Drive too slow at slow for a switching waveform
    In the whole circuit at slow and code 8 the switch gate swings as a near
    sine with about 110 ps edges (10 % to 90 %), and the drain peaks at only
    1.7 vdd. The driver's final stage was widened from 56 um to 84 um of
    pmos, which gained 0.8 dB at slow, and 6.3 mW at tt is the price. Ideal
    drive still gives 0.5 dB more. Not fixed.
 
-1.13 Bank moves the slow corner little
+1.14 Bank moves the slow corner little
    With the drive and stack above, the whole range of codes moves the output
    at slow by 0.34 dB and the PAE by 1.3 points (design run, fixed code),
    because the drain is not resonance-dominated.
 
-1.14 Bank ratio of 1.3
+1.15 Bank ratio of 1.3
    The first bank's k = 0.6 divider made its fixed part three times its
    span. The divider was removed and each bit got shunt switches to vss
    (bank bench). The first sizing (56 um series, 14 um shunts, 200 kohm
@@ -103,13 +110,13 @@ fix that went in. The runs are schematic runs at the corner named.
    resistor parasitics. Sizing the switches down to Q 23 at slow_cold gives
    2.49. A gate rail above vdd would reach 3 and is not built.
 
-1.15 Bank gate bounce at fast
+1.16 Bank gate bounce at fast
    The off gate of a bank switch bounced from -0.23 V to +0.16 V through
    the hv overlap and put 1.56 V on the lv gate driver's pmos. The gate
    drivers are three times stronger, and the stress bench reads 0.92 of
    the rating there.
 
-1.16 Bank bias too slow to follow a code step
+1.17 Bank bias too slow to follow a code step
    A fixed 100 kohm and 300 kohm off-bias divider settled the MSB's nodes
    in about 90 ns, past the 30 ns code settle. The bias resistors scale as
    one over the bit's weight (about 18 ns).

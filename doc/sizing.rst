@@ -170,3 +170,127 @@ The whole amplifier at code 8 and tt (design run, 150 ns, last 40 periods)
 gave 10.18 dBm with a maximum time step of 1 ps, 2 ps, 4 ps and 8 ps, all
 within 0.01 dB. The run took 216 s, 117 s, 83 s and 90 s of CPU. The benches
 that run the whole amplifier use 4 ps.
+
+5. Code dependence
+------------------
+
+The code sweep of the retuned circuit was not run with ``make sweep``. In its
+place, design runs of the signal path alone (driver, core, chokes, balun and
+load, no calibration path, each code held, 200 ns, last 40 periods, first
+three-nmos gate clamp) give the dependence on the code at every corner. The
+following table gives Pout, PAE and the drain voltage at switch turn-on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - Pout (dBm)
+     - PAE (%)
+     - Drain at turn-on (V)
+   * - tt
+     - 0
+     - 10.69
+     - 23.5
+     - 1.17
+   * - tt
+     - 4
+     - 10.63
+     - 23.9
+     - 1.37
+   * - tt
+     - 8
+     - 10.57
+     - 24.1
+     - 1.55
+   * - tt
+     - 12
+     - 10.49
+     - 24.1
+     - 1.67
+   * - tt
+     - 15
+     - 10.43
+     - 24.0
+     - 1.75
+   * - slow
+     - 0
+     - 7.58
+     - 17.7
+     - 1.18
+   * - slow
+     - 4
+     - 7.67
+     - 18.5
+     - 1.30
+   * - slow
+     - 8
+     - 7.70
+     - 19.0
+     - 1.40
+   * - slow
+     - 12
+     - 7.70
+     - 19.3
+     - 1.49
+   * - slow
+     - 15
+     - 7.67
+     - 19.3
+     - 1.57
+   * - slow_cold
+     - 0
+     - 9.28
+     - 23.7
+     - 1.27
+   * - slow_cold
+     - 4
+     - 9.21
+     - 24.0
+     - 1.44
+   * - slow_cold
+     - 8
+     - 9.12
+     - 24.1
+     - 1.56
+   * - slow_cold
+     - 12
+     - 9.02
+     - 24.0
+     - 1.65
+   * - slow_cold
+     - 15
+     - 8.94
+     - 23.7
+     - 1.71
+   * - fast
+     - 0
+     - 12.36
+     - 25.9
+     - 1.05
+   * - fast
+     - 4
+     - 12.26
+     - 26.2
+     - 1.31
+   * - fast
+     - 8
+     - 12.16
+     - 26.4
+     - 1.54
+   * - fast
+     - 12
+     - 12.07
+     - 26.3
+     - 1.73
+   * - fast
+     - 15
+     - 12.00
+     - 26.1
+     - 1.85
+
+The output falls from code 0 to code 15 at tt, slow_cold and fast, while the
+PAE peaks at code 8 or 12 and moves by about one point over the whole range.
+At slow the output peaks at code 8 and the PAE at code 12. No code brings the
+drain within 0.1 vdd of vss at turn-on. The detector follows the output, so
+a search on det runs toward code 0 at three of the four corners (finding 4).

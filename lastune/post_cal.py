@@ -124,6 +124,8 @@ def figures(data, vdd):
                            f"at {settled * 1e9:.4g} ns, less than {SETTLE_S * 1e9:.0f} ns: lengthen the run")
 
     pout, pin, pdc = powers(data, vdd)
+    rails = {f"pdc_{name[7:-1]}_mw": 1e3 * measure.pdc_w(t, vdd, [-column(data, name)], F0, PERIODS)
+             for name in SUPPLIES}
     return {
         "pout_dbm":   measure.dbm(pout),
         "pae_pct":    100 * measure.pae(pout, pin, pdc),
@@ -132,6 +134,7 @@ def figures(data, vdd):
         "steps":      steps,
         "pin_dbm":    measure.dbm(pin),
         "final_code": final_code,
+        **rails,
     }
 
 

@@ -21,13 +21,13 @@ F0 = post_cal.F0
 PERIODS = post_cal.PERIODS
 CODES = list(range(16))
 WORKERS = 4
-CORNER = "tt"
+CORNERS = ["tt", "slow", "slow_cold", "fast"]
 
 CONFIG = "sweep/code_sweep.toml"
 BENCH = "sweep"
 RUNS = "build/sweep"
-TABLE = "doc/code_sweep.csv"
-PLOT = "doc/code_sweep.png"
+TABLE = "doc/code_sweep_{corner}.csv"
+PLOT = "doc/code_sweep_{corner}.png"
 
 DETECTOR = "v(xdut.det)"
 DRAIN = "v(xdut.drain_p)"
@@ -123,27 +123,27 @@ def optima(rows):
 # Runs
 # ---------------------------------------------------------------------------
 
-def folder(code):
-    return os.path.join(RUNS, f"code{code}")
+def folder(code, corner):
+    return os.path.join(RUNS, corner, f"code{code}")
 
 
-def simulate(code):
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", CORNER, "--at", f"code={code}", "--out", folder(code)]
+def simulate(code, corner):
+    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--at", f"code={code}", "--out", folder(code, corner)]
     try:
         result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         returncode, output = result.returncode, result.stdout
     except OSError as error:
         returncode, output = 127, f"{error}\n"
-    os.makedirs(folder(code), exist_ok=True)
-    with open(os.path.join(folder(code), "sweep.log"), "w") as log:
+    os.makedirs(folder(code, corner), exist_ok=True)
+    with open(os.path.join(folder(code, corner), "sweep.log"), "w") as log:
         log.write(" ".join(command) + "\n" + output)
     return returncode
 
 
-def run_folder(code):
-    found = glob.glob(os.path.join(folder(code), "spec", BENCH, "*", "run.sp"))
+def run_folder(code, corner):
+    found = glob.glob(os.path.join(folder(code, corner), "spec", BENCH, "*", "run.sp"))
     if len(found) != 1:
-        raise MeasureError(f"{folder(code)} holds {len(found)} run folders, not one")
+        raise MeasureError(f"{folder(code, corner)} holds {len(found)} run folders, not one")
     return os.path.dirname(found[0])
 
 
@@ -167,10 +167,10 @@ def fingerprint(run):
     return digest.hexdigest()
 
 
-def analyse(code, returncode):
+def analyse(code, corner, returncode):
     if returncode != 0:
-        raise MeasureError(f"signoff sim exited {returncode}, see {folder(code)}/sweep.log")
-    run = run_folder(code)
+        raise MeasureError(f"signoff sim exited {returncode}, see {folder(code, corner)}/sweep.log")
+    run = run_folder(code, corner)
     path = os.path.join(run, "sweep.dat")
     if not os.path.exists(path):
         raise MeasureError(f"{path} does not exist")
@@ -180,19 +180,19 @@ def analyse(code, returncode):
     return figures(data, supply(run))
 
 
-def collect(returncodes):
+def collect(returncodes, corner):
     """Figures of each code that ran, and the reason for each that did not."""
     rows, failures = {}, {}
     for code in CODES:
         try:
-            rows[code] = analyse(code, returncodes[code])
+            rows[code] = analyse(code, corner, returncodes[code])
         except (MeasureError, OSError, ValueError) as error:
             failures[code] = str(error)
 
     # Cells can change while a sweep runs, so every code must have run the same netlist.
     prints = {}
     for code in rows:
-        prints.setdefault(fingerprint(run_folder(code)), []).append(code)
+        prints.setdefault(fingerprint(run_folder(code, corner)), []).append(code)
     if len(prints) > 1:
         groups = sorted(prints.values(), key=len)
         for group in groups[:-1]:
@@ -206,10 +206,11 @@ def collect(returncodes):
 # Table and plot
 # ---------------------------------------------------------------------------
 
-def write_table(rows):
-    os.makedirs(os.path.dirname(TABLE), exist_ok=True)
-    with open(TABLE, "w", newline="") as file:
-        file.write(f"# code sweep, bench {BENCH} of {CONFIG}, schematic at {CORNER}, "
+def write_table(rows, corner):
+    table = TABLE.format(corner=corner)
+    os.makedirs(os.path.dirname(table), exist_ok=True)
+    with open(table, "w", newline="") as file:
+        file.write(f"# code sweep, bench {BENCH} of {CONFIG}, schematic at {corner}, "
                    f"figures over the last {PERIODS} RF periods\n")
         writer = csv.writer(file)
         writer.writerow(["code", *FIGURES])
@@ -220,7 +221,7 @@ def write_table(rows):
                 writer.writerow([code, *(["failed"] * len(FIGURES))])
 
 
-def write_plot(rows, best):
+def write_plot(rows, best, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -238,7 +239,7 @@ def write_plot(rows, best):
         pae_axis.axvline(best["pae_code"], color="tab:red", linestyle="--", linewidth=1)
         pae_axis.annotate(f"PAE max, code {best['pae_code']}", (best["pae_code"], rows[best["pae_code"]]["pae_pct"]),
                           textcoords="offset points", xytext=(5, -12), fontsize=8, color="tab:red")
-    power_axis.set_title(f"Bank code sweep, schematic at {CORNER}")
+    power_axis.set_title(f"Bank code sweep, schematic at {corner}")
     power_axis.grid(True, alpha=0.3)
 
     # det
@@ -254,7 +255,7 @@ def write_plot(rows, best):
     det_axis.grid(True, alpha=0.3)
 
     figure.tight_layout()
-    figure.savefig(PLOT)
+    figure.savefig(PLOT.format(corner=corner))
     plt.close(figure)
 
 
@@ -262,32 +263,29 @@ def write_plot(rows, best):
 # Main
 # ---------------------------------------------------------------------------
 
-def main():
-    if not os.path.exists(CONFIG):
-        print(f"sweep failed: {CONFIG} does not exist (run from the project's root)", file=sys.stderr)
-        return 1
-
+def sweep(corner):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        returncodes = dict(zip(CODES, pool.map(simulate, CODES)))
+        returncodes = dict(zip(CODES, pool.map(lambda code: simulate(code, corner), CODES)))
 
-    rows, failures = collect(returncodes)
+    rows, failures = collect(returncodes, corner)
 
     best = None
     try:
         best = optima(rows)
     except MeasureError:
         pass
-    write_table(rows)
+    write_table(rows, corner)
     if rows:
-        write_plot(rows, best)
+        write_plot(rows, best, corner)
 
+    print(f"corner {corner}")
     print(",".join(["code", *FIGURES]))
     for code in sorted(rows):
         print(",".join([str(code), *(f"{rows[code][name]:.4f}" for name in FIGURES)]))
     for code, reason in sorted(failures.items()):
         print(f"code {code} failed: {reason}", file=sys.stderr)
     if failures:
-        print(f"sweep failed at codes {', '.join(map(str, sorted(failures)))}", file=sys.stderr)
+        print(f"sweep failed at {corner}, codes {', '.join(map(str, sorted(failures)))}", file=sys.stderr)
         return 1
 
     print(f"highest PAE at code {best['pae_code']}")
@@ -297,5 +295,17 @@ def main():
     return 0
 
 
+def main(arguments):
+    if not os.path.exists(CONFIG):
+        print(f"sweep failed: {CONFIG} does not exist (run from the project's root)", file=sys.stderr)
+        return 1
+    corners = arguments or CORNERS
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        print(f"sweep failed: unknown corner {', '.join(unknown)} (known: {', '.join(CORNERS)})", file=sys.stderr)
+        return 1
+    return max(sweep(corner) for corner in corners)
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -223,13 +223,16 @@ def test_post_cal_figures(tmp_path, monkeypatch, capsys):
     write_cal(tmp_path, SEARCH, [180e-9], 230e-9)
     status, values, _ = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0
-    assert list(values) == ["pout_dbm", "pae_pct", "pdc_mw", "h2_dbc", "steps", "pin_dbm", "final_code"]
+    assert list(values) == ["pout_dbm", "pae_pct", "pdc_mw", "h2_dbc", "steps", "pin_dbm", "final_code",
+                            "pdc_pa_mw", "pdc_drv_mw", "pdc_aux_mw"]
 
     pout = 0.5 * LOAD_AMPLITUDE ** 2 * 50
     pin = 0.5 * PIN_VOLTAGE * PIN_CURRENT * math.cos(PIN_PHASE)
     pdc = VDD * sum(DRAWN.values())
     assert float(values["pout_dbm"]) == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.01)
     assert float(values["pdc_mw"]) == pytest.approx(1e3 * pdc, rel=2e-3)
+    for rail in ("pa", "drv", "aux"):
+        assert float(values[f"pdc_{rail}_mw"]) == pytest.approx(1e3 * VDD * DRAWN[f"i(vsup_{rail})"], rel=2e-3)
     assert float(values["pin_dbm"]) == pytest.approx(10 * math.log10(pin / 1e-3), abs=0.01)
     assert float(values["pae_pct"]) == pytest.approx(100 * (pout - pin) / pdc, abs=0.1)
     assert float(values["h2_dbc"]) == pytest.approx(20 * math.log10(SECOND_AMPLITUDE / LOAD_AMPLITUDE), abs=0.1)
