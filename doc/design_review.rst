@@ -131,7 +131,12 @@ driver draws 5.5 mW at tt into the switch gates in a dev run, inside the
 11 mW budget. Finding 12 (overlap): the driver's overlap measured at the
 switch gates in a dev run is -0.3 ps and 3.9 ps at tt, 3.4 ps and 7.7 ps at
 fast, and -19.5 ps and -16.7 ps at slow_cold, where the gates leave a gap
-instead of an overlap. Finding 13 (detector to hold interface): transmission
+instead of an overlap. The rebuilt driver (driver bench, 84 um final pmos, vdd/2
+crossings at the switch gates) overlaps by 12.2 ps and 10.3 ps at tt, 21.0 ps
+and 17.8 ps at slow, 28.0 ps and 18.8 ps at slow_cold, and 7.6 ps and 6.0 ps
+at fast, so every corner now makes before it breaks and fast stays within
+10 ps. Its common turn-off takes 7 ns to 13 ns from the last input edge or
+from en falling. Finding 13 (detector to hold interface): transmission
 gates, an nmos-input StrongARM and a hold of a tenth of the detector's
 capacitance are in place. Finding 14 (detector tap): the detector senses
 rf_out only. Finding 15 (run time): the core has 64 wide fingers a device, and
@@ -257,8 +262,8 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Serious
      - Transformer balun, bank without divider, fixed drain capacitance cut
        to 0.1 pF.
-     - cal (search in d_cosim): PAE 23.2 % at tt (first circuit 17.5 %),
-       +7.67 dBm at slow (first circuit +3.65 dBm). Design runs at fixed
+     - cal (search in d_cosim): PAE 23.1 % at tt (first circuit 17.5 %),
+       +7.66 dBm at slow (first circuit +3.65 dBm). Design runs at fixed
        code put the drain at 1.2 V to 1.9 V at switch turn-on at every code
        and corner, so the stack is still not switched at zero voltage. Open
        (signoff/pending, zvs).
@@ -281,7 +286,7 @@ switches or drive are named as such and described in doc/sizing.rst.
      - The power chain assumed a network 0.7 dB better than measured.
      - Serious
      - Chain rebuilt from runs with the choke and stack loss priced.
-     - cal at slow prints the supply of each rail (25.6 mW amplifier, 5.0 mW
+     - cal at slow prints the supply of each rail (25.5 mW amplifier, 5.0 mW
        driver, 0.13 mW calibration path). The split into switch, choke and
        network power is in doc/sizing.rst from the design runs; cal does not
        print it.
@@ -290,9 +295,10 @@ switches or drive are named as such and described in doc/sizing.rst.
        not show.
      - Serious
      - Three-diode lv clamp on the gate.
-     - Whole-circuit design run at fast, code 8: switch node peak 1.41 V with
-       the gate at 1.69 V. stress bench at fast: see signoff/pending or the
-       README's table.
+     - stress bench at fast (power-up, search, settled code, RF stopping,
+       RF restarting, en falling): the switch node peaks at 1.44 V against
+       1.6 V (first circuit 1.78 V) with the gate near 1.65 V. The row stays
+       open at 1.018 on a driver device (signoff/pending).
    * - 21
      - The capacitance, span and on-resistance rows did not close together.
      - Serious
@@ -314,7 +320,8 @@ switches or drive are named as such and described in doc/sizing.rst.
      - 4 ps maximum step (doc/sizing.rst, section 4), reltol 1e-3 in the
        whole-amplifier benches, trim inside the settling wait.
      - cal still takes about 20 minutes a corner, because the search runs
-       8 to 11 steps. The stress bench was not split. Open.
+       7 to 11 steps. The stress bench was not split, and the sign-off part
+       of CI took 51 minutes on 8 cores. Open.
    * - 24
      - The start-up doubler was added on a mistuned network.
      - Minor
@@ -322,7 +329,7 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Design run, ideal drive, gate at vdd: the drain peaks at 1.41 V at
        slow and the rectified peak stays below the gate, so the bootstrap
        alone does not start. startup bench with the pump: 80 ns at tt,
-       135 ns at slow, 150 ns at slow_cold, 55 ns at fast.
+       135 ns at slow, 145 ns at slow_cold, 55 ns at fast.
    * - 25
      - A fresh machine could not pass the tests with the README's commands.
      - Minor
@@ -333,8 +340,10 @@ switches or drive are named as such and described in doc/sizing.rst.
      - The bootstrap ties the slow gate to the fast stress window.
      - Serious
      - Three-diode lv clamp on the gate, fed by the drain peak and the pump.
-     - cal: gate 1.58 V at slow, 1.71 V at slow_cold, 1.70 V at fast. The
-       clamp is flat over the corners rather than falling from slow to fast.
+     - cal with the first (nmos) clamp: gate 1.58 V at slow, 1.71 V at
+       slow_cold, 1.70 V at fast; the pmos clamp holds 1.55 V at slow and
+       1.65 V at fast (design run). The clamp is flat over the corners
+       rather than falling from slow to fast.
    * - 27
      - The alpha gain came with uncounted capacitance.
      - Serious
@@ -355,7 +364,7 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Serious
      - Rows restated at the transformer's load, inter-winding capacitance
        carried in its model.
-     - cal: h2 -32.9 dBc at tt with coupling 0.75 and 40 fF at each hot end
+     - cal: h2 -32.8 dBc at tt with coupling 0.75 and 40 fF at each hot end
        (stretch row, unmet).
    * - 30
      - A 4-bit trim at 0.5 mV covered only +-3.75 mV.

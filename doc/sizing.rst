@@ -129,7 +129,8 @@ switching. Lowering the fixed capacitance brings the drain at turn-on down
 to 0.5 V to 0.6 V, but the drain then stalls at the switch node's level
 while the cascode hands its charge back, and the efficiency falls by 2 to 3
 points. The width table at slow is therefore the following. The lv switch
-was held at 320 um because 400 um put the driver at 6.9 mW at tt.
+was held at 320 um because 400 um put the driver at 6.9 mW at tt with its
+first 56 um final stage.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +150,8 @@ was held at 320 um because 400 um put the driver at 6.9 mW at tt.
      - 2.49 at tt (bank bench)
    * - Driver at tt
      - 6 mW or less
-     - 5.54 mW into the switch gates alone (driver bench)
+     - 6.28 mW into the switch gates alone (driver bench, 84 um final
+       pmos), 7.8 mW with the pump's load in cal; not met
 
 3. Cascode gate bias
 --------------------
@@ -158,18 +160,23 @@ With the gate at vdd the stack at slow drives the drain to only 1.41 V, so
 the drain bootstrap alone cannot start (design run, ideal drive). The
 start-up pump is kept, and the gate node is fed by the rectified drain peak
 and the pump, each through its own resistor, and held by three sg13_lv
-diodes in series. The clamp holds the gate near 1.55 V at slow and near
-1.65 V at fast, where the switch node then peaks at 1.41 V (whole-circuit
-design run at code 8). Two sg13_hv diodes were tried first and held 1.75 V
-to 2.3 V, too soft for the fast corner.
+pmos diodes in series, each in its own n-well. The clamp holds the gate
+near 1.55 V at slow and near 1.65 V at fast, where the switch node then
+peaks at 1.42 V (signal path at code 8, design run). Two sg13_hv diodes were
+tried first and held 1.75 V to 2.3 V, too soft for the fast corner. Three
+lv nmos diodes held the same levels but put the whole gate voltage on the
+top diode's body (doc/failures.rst, 1.11).
 
 4. Time step
 ------------
 
-The whole amplifier at code 8 and tt (design run, 150 ns, last 40 periods)
-gave 10.18 dBm with a maximum time step of 1 ps, 2 ps, 4 ps and 8 ps, all
-within 0.01 dB. The run took 216 s, 117 s, 83 s and 90 s of CPU. The benches
-that run the whole amplifier use 4 ps.
+The signal path alone (driver, core, chokes, balun and load) at code 8 and
+tt (design run, 150 ns, last 40 periods) gave 10.18 dBm with a maximum time step of 1 ps, 2 ps, 4 ps and 8 ps, all
+within 0.01 dB. The four runs, made side by side, took 216 s, 117 s, 83 s and 90 s of CPU. The benches
+that run the whole amplifier use 4 ps. With reltol 1e-3 in place of 1e-4
+the sweep bench (whole amplifier with the calibration path, code 8, tt,
+80 ns) ran in 93 s against 115 s of CPU, and over 160 ns Pout moved by
+0.007 dB and det by 0.6 mV, so those benches use 1e-3.
 
 5. Code dependence
 ------------------

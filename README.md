@@ -22,24 +22,24 @@ The following table gives the specification's rows as measured by `signoff run s
 
 | Row | Limit | Bench | tt | slow | slow_cold | fast | State |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= +9 dBm | cal | +10.53 dBm | | | | met |
-| function | >= +9 dBm | cal | +10.53 dBm | +7.67 dBm | +8.97 dBm | +12.03 dBm | open |
-| pout_slow | >= +9 dBm, extracted core | cal | | +7.67 dBm (schematic) | | | open, no layout |
+| function_tt | >= +9 dBm | cal | +10.49 dBm | | | | met |
+| function | >= +9 dBm | cal | +10.49 dBm | +7.66 dBm | +8.97 dBm | +11.97 dBm | open |
+| pout_slow | >= +9 dBm, extracted core | cal | | +7.66 dBm (schematic) | | | open, no layout |
 | pae_slow | >= 25 %, extracted core | cal | | 18.9 % (schematic) | | | open, no layout |
-| supply_power_tt | <= 55 mW | cal | 48.6 mW | | | | met |
+| supply_power_tt | <= 55 mW | cal | 48.2 mW | | | | met |
 | search_steps | <= 6 | cal | 9 | | | | open |
-| h2 (stretch) | <= -35 dBc | cal | -32.9 dBc | -29.8 dBc | -28.9 dBc | -30.4 dBc | unmet, gates nothing |
-| pae_tt (stretch) | >= 40 % | cal | 23.2 % | | | | unmet, gates nothing |
-| stability | <= 0.1, four load phases | stab | 5.5e-9 | 3.3e-8 | | | met |
-| startup | <= 200 ns | startup | 80 ns | 135 ns | 150 ns | 55 ns | met |
-| stress | <= 1.0 | stress | | | | 1.22 | open |
+| h2 (stretch) | <= -35 dBc | cal | -32.8 dBc | -29.7 dBc | -29.0 dBc | -30.5 dBc | unmet, gates nothing |
+| pae_tt (stretch) | >= 40 % | cal | 23.1 % | | | | unmet, gates nothing |
+| stability | <= 0.1, worst of four load phases | stab | 4.7e-9 | 3.2e-8 | 8.0e-9 | 5.1e-9 | met |
+| startup | <= 200 ns | startup | 80 ns | 135 ns | 145 ns | 55 ns | met |
+| stress | <= 1.0 | stress | | | | 1.018 | open |
 | comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.65 mV | | | | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-At tt the amplifier draws 48.6 mW in all (40.6 mW amplifier, 7.8 mW driver, 0.2 mW calibration path), takes -12.0 dBm at rf_in and settles on code 0 after 9 steps. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data.
+At tt the amplifier draws 48.2 mW in all (40.3 mW amplifier, 7.8 mW driver, 0.2 mW calibration path), takes -12.0 dBm at rf_in and settles on code 0 after 9 steps. At slow it settles on code 6, at slow_cold on code 8 and at fast on code 4. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from the sign-off run of `.ci/run` on a clean clone.
 
 ## Blocks
 
@@ -69,7 +69,7 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at every corner and writes `doc/code_sweep_CORNER.csv` and `.png` |
 
-`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs take about 20 minutes a corner and the stress run about 25 minutes, so a whole sign-off run took 48 minutes on 8 cores with other jobs beside it.
+`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs take about 20 minutes a corner and the stress run about 28 minutes. The sign-off part of `.ci/run` on a clean clone took 51 minutes on 8 cores with the stress run started last; the stress bench is now listed first so that it starts with the cal runs. Its CPU time was not measured.
 
 ## Layout of the repository
 
