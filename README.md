@@ -69,7 +69,7 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at every corner and writes `doc/code_sweep_CORNER.csv` and `.png` |
 
-`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs take about 20 minutes a corner and the stress run about 28 minutes. The sign-off part of `.ci/run` on a clean clone took 51 minutes on 8 cores with the stress run started last; the stress bench is now listed first so that it starts with the cal runs. Its CPU time was not measured.
+`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs take about 20 minutes a corner and the stress run about 28 minutes. The sign-off part of `.ci/run` on a clean clone took 51 minutes on 8 cores, because the stress run started only once the cal runs had finished. Its CPU time was not measured.
 
 ## Layout of the repository
 
