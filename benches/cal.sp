@@ -5,8 +5,10 @@ cal: whole amplifier from power-up, start-up search in d_cosim
 
 .include cells/lastune.spice
 .param per=409.836p
-* reltol 1e-3 moves Pout by under 0.01 dB against 1e-4 and runs 1.2 times faster
-.option method=gear reltol=1e-3
+* reltol 1e-3, trtol 7 kept with the logic's bridges and an 8 ps step move
+* Pout by under 0.01 dB against 1e-4, trtol 1 and 4 ps, and run about 2.2
+* times faster (doc/sizing.rst, section 4)
+.option method=gear reltol=1e-3 xtrtol=7
 
 .include benches/supply.inc
 
@@ -47,8 +49,11 @@ set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
 + v(xdut.xcore.xhp.bias) v(xdut.det)
++ v(vdd_pa) v(xdut.drain_p) v(xdut.drain_n)
++ l.xdut.xchp.xl.l1#branch l.xdut.xchn.xl.l1#branch l.xdut.xbal.lpri#branch
++ @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
 stop when v(done) > 0.6
-tran 4p 1300n
+tran 8p 1300n
 let done_at=time[length(time)-1]
 let done_ns=done_at*1e9
 print done_ns
@@ -61,5 +66,8 @@ meas tran bias_v avg v(xdut.xcore.xhp.bias) from=$&start to=$&run_end
 meas tran det_v avg v(xdut.det) from=$&start to=$&run_end
 wrdata cal.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
++ v(vdd_pa) v(xdut.drain_p) v(xdut.drain_n)
++ l.xdut.xchp.xl.l1#branch l.xdut.xchn.xl.l1#branch l.xdut.xbal.lpri#branch
++ @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
 .endc
 .end

@@ -74,6 +74,7 @@ cdone     done    0      20f
 set num_threads=1
 save v(done) v(code3) v(code2) v(code1) v(code0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdd_aux)
++ v(det) v(track_best)
 stop when v(done) > 0.6
 tran 5p 1200n 0 10p
 let done_at = time[length(time)-1]
@@ -102,6 +103,16 @@ if done_v > half
   let trim_code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half)
   let trim_code = trim_code + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
   print final_code trim_code first_step_ns done_ns
+
+* det as the trim holds it, against det as the climb starts
+  meas tran trim_hold when v(track_best)=$&half fall=1
+  meas tran climb_at  when v(track_best)=$&half rise=2
+  meas tran det_trim  find v(det) at=$&trim_hold
+  meas tran det_climb find v(det) at=$&climb_at
+  let trim_hold_ns = (trim_hold - 30n)*1e9
+  let climb_ns     = (climb_at - 30n)*1e9
+  let det_rise_mv  = (det_climb - det_trim)*1e3
+  print trim_hold_ns climb_ns det_rise_mv det_climb
 else
   echo calpath bench: the search did not finish
 end

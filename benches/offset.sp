@@ -3,68 +3,7 @@ offset bench
 * offset.sp   input-referred offset of track-and-hold pair and comparator
 * ---------------------------------------------------------------------------
 
-* level sits near det at full output power
-.param level = {0.64*vdd}
-.param delta = 0
-.param now_at = 35n
-.param trim = 32
-.param bit5 = {floor(trim/32)}                bit4 = {floor(trim/16)-2*floor(trim/32)}
-.param bit3 = {floor(trim/8)-2*floor(trim/16)} bit2 = {floor(trim/4)-2*floor(trim/8)}
-.param bit1 = {floor(trim/2)-2*floor(trim/4)}  bit0 = {trim-2*floor(trim/2)}
-.option reltol=1e-4
-
-.subckt logic_buffer in out vdd vss
-XMp1  mid in  vdd vdd sg13_lv_pmos w=1u   l=0.13u
-XMn1  mid in  vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMp2  out mid vdd vdd sg13_lv_pmos w=2u   l=0.13u
-XMn2  out mid vss vss sg13_lv_nmos w=1u   l=0.13u
-.ends logic_buffer
-
-* Supply and package
-Vsupply  supply 0     {vdd}
-Rpackage supply pkg   0.2
-Lpackage pkg    vdd   1n
-Cdecap   vdd    0     10p                  $ estimate, on-chip decoupling
-
-* Detector output
-* The source steps by delta between the two samples, behind the detector's own filter.
-Vlevel   level_in 0   pwl(0 {level} 16n {level} 17n {level+delta})
-Rfollow  level_in hold 1.5k                $ follower and first filter resistor
-Chold    hold   0     2p                   $ follower hold and middle filter caps
-Rfilter  hold   det   500
-Cfilter  det    0     2p
-
-* Logic controls at 100 MHz
-* With now_at at 5n both holds track the same level together, as in the trim.
-Vbest    best_in   0  pulse(0 {vdd} 5n       50p 50p 10n 200n)
-Vnow     now_in    0  pulse(0 {vdd} {now_at} 50p 50p 10n 200n)
-Vstrobe  strobe_in 0  pulse(0 {vdd} 50n      50p 50p 10n 200n)
-Xbufbest   best_in   track_best vdd 0 logic_buffer
-Xbufnow    now_in    track_now  vdd 0 logic_buffer
-Xbufstrobe strobe_in strobe     vdd 0 logic_buffer
-
-* Trim code
-Vtrim5   trim5_in 0  pwl(0 0 1n {bit5*vdd})
-Vtrim4   trim4_in 0  pwl(0 0 1n {bit4*vdd})
-Vtrim3   trim3_in 0  pwl(0 0 1n {bit3*vdd})
-Vtrim2   trim2_in 0  pwl(0 0 1n {bit2*vdd})
-Vtrim1   trim1_in 0  pwl(0 0 1n {bit1*vdd})
-Vtrim0   trim0_in 0  pwl(0 0 1n {bit0*vdd})
-Xbuftrim5  trim5_in trim5 vdd 0 logic_buffer
-Xbuftrim4  trim4_in trim4 vdd 0 logic_buffer
-Xbuftrim3  trim3_in trim3 vdd 0 logic_buffer
-Xbuftrim2  trim2_in trim2 vdd 0 logic_buffer
-Xbuftrim1  trim1_in trim1 vdd 0 logic_buffer
-Xbuftrim0  trim0_in trim0 vdd 0 logic_buffer
-
-* Track-and-hold pair and comparator
-Xhold    det track_best track_now best now vdd 0 pa_track_hold
-Xcompare now best strobe trim5 trim4 trim3 trim2 trim1 trim0 better vdd 0 pa_comparator
-XMloadp  better_in better vdd vdd sg13_lv_pmos w=1u   l=0.13u    $ logic input
-XMloadn  better_in better 0   0   sg13_lv_nmos w=0.5u l=0.13u
-
-* Both holds start at the level that an earlier code left on them.
-.ic v(best)={level} v(now)={level}
+.include benches/offset.inc
 
 .control
 set num_threads=1
@@ -72,10 +11,12 @@ save v(better) v(vdd) v(best)
 
 * Untrimmed offset, bisection on the step between the two samples
 * A decision left between the rails, or a result at either end of the range, prints no figure.
-set low     = -0.02
-set high    =  0.02
+* The window holds the trim's fixed part (about -5 mV at tt) and four sigma
+* of mismatch on either side, and 8 steps resolve 0.3 mV.
+set low     = -0.04
+set high    =  0.04
 set resolved = 1
-repeat 9
+repeat 8
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam delta = $middle
@@ -96,8 +37,8 @@ let result = ($low + $high)/2
 if $resolved = 0
   echo offset bench: the comparator did not resolve a decision
 else
-  if abs(result) > 0.0199
-    echo offset bench: the switching point lies outside +-20 mV
+  if abs(result) > 0.0396
+    echo offset bench: the switching point lies outside +-40 mV
   else
     let offset_mv = result*1e3
     print offset_mv
@@ -109,66 +50,5 @@ meas tran best_start find v(best) at=16n
 meas tran best_end   find v(best) at=49n
 let droop_mv = (best_end - best_start)*1e3
 print droop_mv
-
-* Trim by successive approximation, both holds on the same level
-* A better decision on equal holds keeps the bit, which adds width on the best side.
-alterparam delta = 0
-alterparam now_at = 5n
-set code   = 0
-set weight = 32
-repeat 6
-  let trial = $code + $weight
-  set trial = "$&trial"
-  alterparam trim = $trial
-  reset
-  tran 50p 66n
-  meas tran decision find v(better) at=65n
-  meas tran supply   find v(vdd)    at=65n
-  if decision > 0.8*supply
-    set code = $trial
-  else
-    if decision > 0.2*supply
-      set resolved = 0
-    end
-  end
-  let weight = $weight/2
-  set weight = "$&weight"
-end
-let trim_code = $code
-print trim_code
-
-* Trimmed residual, bisection as above at the trim code
-alterparam trim = $code
-alterparam now_at = 35n
-set low     = -0.005
-set high    =  0.005
-repeat 8
-  let middle = ($low + $high)/2
-  set middle = "$&middle"
-  alterparam delta = $middle
-  reset
-  tran 50p 66n
-  meas tran decision find v(better) at=65n
-  meas tran supply   find v(vdd)    at=65n
-  if decision > 0.8*supply
-    set high = $middle
-  else
-    set low = $middle
-    if decision > 0.2*supply
-      set resolved = 0
-    end
-  end
-end
-let result = ($low + $high)/2
-if $resolved = 0
-  echo offset bench: the comparator did not resolve a trim decision
-else
-  if abs(result) > 0.0049
-    echo offset bench: the trimmed switching point lies outside +-5 mV
-  else
-    let trimmed_mv = result*1e3
-    print trimmed_mv
-  end
-end
 .endc
 .end

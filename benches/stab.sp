@@ -5,7 +5,8 @@ stab: drive removed into a 3:1 load, ringing after the switches turn off
 
 .include cells/lastune.spice
 .param per=409.836p code=8 vswr_phase=0
-* reltol 1e-3 moves Pout by under 0.01 dB against 1e-4 and runs 1.2 times faster
+* reltol 1e-3 and an 8 ps step move Pout by under 0.01 dB against 1e-4 and
+* 4 ps (doc/sizing.rst, section 4)
 .option method=gear reltol=1e-3
 
 .include benches/supply.inc
@@ -47,7 +48,7 @@ xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
 .control
 set num_threads=1
 save v(xdut.drain_p) v(xdut.drain_n) v(xdut.gate_p) v(xdut.gate_n)
-tran 4p 230n
+tran 8p 230n
 let vdiff=v(xdut.drain_p)-v(xdut.drain_n)
 meas tran early_pp pp vdiff from=174n to=184n
 meas tran late_pp pp vdiff from=214n to=224n

@@ -5,7 +5,8 @@ startup: supply ramp with the drive on, bias and output settling
 
 .include cells/lastune.spice
 .param per=409.836p code=8
-* reltol 1e-3 moves Pout by under 0.01 dB against 1e-4 and runs 1.2 times faster
+* reltol 1e-3 and an 8 ps step move Pout by under 0.01 dB against 1e-4 and
+* 4 ps (doc/sizing.rst, section 4)
 .option method=gear reltol=1e-3
 
 .include benches/supply.inc
@@ -31,7 +32,7 @@ rload     load    0      50
 .control
 set num_threads=1
 save v(xdut.xcore.xhp.bias) v(rf_out)
-tran 4p 320n
+tran 8p 320n
 meas tran bias_end avg v(xdut.xcore.xhp.bias) from=295n to=300n
 meas tran out_end pp v(rf_out) from=295n to=300n
 let bias_lo=bias_end*0.98

@@ -1,12 +1,13 @@
-stress: power-up, search, settled code, RF stopping and en falling
+stress: power-up, search in d_cosim and the settled code
 * ---------------------------------------------------------------------------
-* stress.sp   whole sequence for the peak terminal voltages
+* stress.sp   power-up and search for the peak terminal voltages
 * ---------------------------------------------------------------------------
 
 .include cells/lastune.spice
 .param per=409.836p
-* reltol 1e-3 moves Pout by under 0.01 dB against 1e-4 and runs 1.2 times faster
-.option method=gear reltol=1e-3
+* reltol 1e-3, trtol 7 kept with the logic's bridges and an 8 ps step, as in
+* the cal deck. A sine of f0 read at 8 ps steps peaks at most 0.2 % low.
+.option method=gear reltol=1e-3 xtrtol=7
 
 .include benches/supply.inc
 
@@ -41,13 +42,13 @@ cdone     done    0      20f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* en rises at 30 ns, before the RF input starts at 60 ns. 30 ns after done
-* the input stops, 30 ns later it starts again, and 30 ns after that en
-* falls under it.
+* en rises at 30 ns, before the RF input starts at 60 ns. The run ends
+* 30 ns after done, on the settled code. The stop events run in
+* stress_stop.sp from a settled state.
 .control
 set num_threads=1
 stop when time > 30n
-tran 4p 1500n
+tran 8p 1500n
 alter ven_ctl dc=1
 delete all
 stop when time > 60n
@@ -57,21 +58,6 @@ delete all
 stop when v(done) > 0.6
 resume
 let mark=time[length(time)-1]+30n
-delete all
-stop when time > $&mark
-resume
-alter vrf_ctl dc=0
-let mark=mark+30n
-delete all
-stop when time > $&mark
-resume
-alter vrf_ctl dc=1
-let mark=mark+30n
-delete all
-stop when time > $&mark
-resume
-alter ven_ctl dc=0
-let mark=mark+40n
 delete all
 stop when time > $&mark
 resume

@@ -5,7 +5,8 @@ sweep: amplifier at a held bank code, waveforms for the code sweep
 
 .include cells/lastune.spice
 .param per=409.836p code=8
-* reltol 1e-3 moves Pout by under 0.01 dB against 1e-4 and runs 1.2 times faster
+* reltol 1e-3 and an 8 ps step move Pout by under 0.01 dB against 1e-4 and
+* 4 ps (doc/sizing.rst, section 4)
 .option method=gear reltol=1e-3
 
 .include benches/supply.inc
@@ -38,7 +39,7 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(xdut.det) v(xdut.drain_p) v(xdut.gate_p)
-tran 4p 160n
+tran 8p 160n
 meas tran det_v avg v(xdut.det) from=144n to=160n
 meas tran out_pp_v pp v(rf_out) from=150n to=160n
 wrdata sweep.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)

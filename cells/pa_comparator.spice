@@ -31,54 +31,68 @@ XMpretail tail  strobe vdd  vdd sg13_lv_pmos w=1u    l=0.13u
 * Offset trim
 * ---------------------------------------------------------------------------
 
-* Each unit adds 1.2 % of the input pair's W/L to one side, 0.4 mV to 0.9 mV at the input.
-* The inn side gets the binary-weighted units and the inp side a fixed 32, so code 32 is
-* balanced. The inp side also carries the 31 units that are never switched on, to match the
-* drain loads. Every unit is 0.15 um by 0.4 um, repeated as fingers, so the bits ratio exactly.
-* An on unit's channel charge also pulls its own hold down at the strobe, against the unit,
-* so the steps shrink above code 32.
+* Each unit adds about 1.2 % of the input pair's W/L to one side, 0.6 mV to 1.2 mV at the input.
+* The inn side gets the binary-weighted units and the inp side a fixed 32, so code 32 balances
+* the unit counts. The inp side also carries the 31 units that are never switched on, to match the
+* drain loads. Every unit is 0.25 um by 0.67 um, repeated as fingers, so the bits ratio exactly.
+* A narrower unit loses half its current against the pair at ss cold and shrinks the range.
+* Every unit has a twin on the other input that shares its source and drains into vdd. The
+* twin takes the same channel charge from the other hold at the strobe, so the kickback
+* does not follow the code.
 * Every unit source is precharged with the latch. Left floating, an off unit ends each strobe in a
 * different state and takes charge from its hold.
 
 * Switched units on inn
-XMtrimn0  right inn    srcn0 vss sg13_lv_nmos w=0.15u l=0.4u  ng=1      $ one unit
-XMtrimn1  right inn    srcn1 vss sg13_lv_nmos w=0.3u  l=0.4u  ng=2
-XMtrimn2  right inn    srcn2 vss sg13_lv_nmos w=0.6u  l=0.4u  ng=4
-XMtrimn3  right inn    srcn3 vss sg13_lv_nmos w=1.2u  l=0.4u  ng=8
-XMtrimn4  right inn    srcn4 vss sg13_lv_nmos w=2.4u  l=0.4u  ng=16
-XMtrimn5  right inn    srcn5 vss sg13_lv_nmos w=4.8u  l=0.4u  ng=32
-XMswn0    srcn0 trim0  tail  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMswn1    srcn1 trim1  tail  vss sg13_lv_nmos w=0.3u  l=0.13u ng=2
-XMswn2    srcn2 trim2  tail  vss sg13_lv_nmos w=0.6u  l=0.13u ng=4
-XMswn3    srcn3 trim3  tail  vss sg13_lv_nmos w=1.2u  l=0.13u ng=8
-XMswn4    srcn4 trim4  tail  vss sg13_lv_nmos w=2.4u  l=0.13u ng=16
-XMswn5    srcn5 trim5  tail  vss sg13_lv_nmos w=4.8u  l=0.13u ng=32
+XMtrimn0  right inn    srcn0 vss sg13_lv_nmos w=0.25u l=0.67u ng=1      $ one unit
+XMtrimn1  right inn    srcn1 vss sg13_lv_nmos w=0.5u  l=0.67u ng=2
+XMtrimn2  right inn    srcn2 vss sg13_lv_nmos w=1u    l=0.67u ng=4
+XMtrimn3  right inn    srcn3 vss sg13_lv_nmos w=2u    l=0.67u ng=8
+XMtrimn4  right inn    srcn4 vss sg13_lv_nmos w=4u    l=0.67u ng=16
+XMtrimn5  right inn    srcn5 vss sg13_lv_nmos w=8u    l=0.67u ng=32
+XMtwinn0  vdd   inp    srcn0 vss sg13_lv_nmos w=0.25u l=0.67u ng=1      $ kickback twin
+XMtwinn1  vdd   inp    srcn1 vss sg13_lv_nmos w=0.5u  l=0.67u ng=2
+XMtwinn2  vdd   inp    srcn2 vss sg13_lv_nmos w=1u    l=0.67u ng=4
+XMtwinn3  vdd   inp    srcn3 vss sg13_lv_nmos w=2u    l=0.67u ng=8
+XMtwinn4  vdd   inp    srcn4 vss sg13_lv_nmos w=4u    l=0.67u ng=16
+XMtwinn5  vdd   inp    srcn5 vss sg13_lv_nmos w=8u    l=0.67u ng=32
+XMswn0    srcn0 trim0  tail  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1      $ carries unit and twin
+XMswn1    srcn1 trim1  tail  vss sg13_lv_nmos w=1u    l=0.13u ng=2
+XMswn2    srcn2 trim2  tail  vss sg13_lv_nmos w=2u    l=0.13u ng=4
+XMswn3    srcn3 trim3  tail  vss sg13_lv_nmos w=4u    l=0.13u ng=8
+XMswn4    srcn4 trim4  tail  vss sg13_lv_nmos w=8u    l=0.13u ng=16
+XMswn5    srcn5 trim5  tail  vss sg13_lv_nmos w=16u   l=0.13u ng=32
 XMpren0   srcn0 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMpren1   srcn1 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMpren2   srcn2 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMpren3   srcn3 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMpren4   srcn4 strobe vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u
-XMpren5   srcn5 strobe vdd   vdd sg13_lv_pmos w=1.2u  l=0.13u
+XMpren3   srcn3 strobe vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u
+XMpren4   srcn4 strobe vdd   vdd sg13_lv_pmos w=1.2u  l=0.13u
+XMpren5   srcn5 strobe vdd   vdd sg13_lv_pmos w=2.4u  l=0.13u
 
 * Fixed units on inp
-XMtrimp0  left  inp    srcp0 vss sg13_lv_nmos w=0.15u l=0.4u  ng=1
-XMtrimp1  left  inp    srcp1 vss sg13_lv_nmos w=0.3u  l=0.4u  ng=2
-XMtrimp2  left  inp    srcp2 vss sg13_lv_nmos w=0.6u  l=0.4u  ng=4
-XMtrimp3  left  inp    srcp3 vss sg13_lv_nmos w=1.2u  l=0.4u  ng=8
-XMtrimp4  left  inp    srcp4 vss sg13_lv_nmos w=2.4u  l=0.4u  ng=16
-XMtrimp5  left  inp    srcp5 vss sg13_lv_nmos w=4.8u  l=0.4u  ng=32
-XMswp0    srcp0 vss    tail  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XMswp1    srcp1 vss    tail  vss sg13_lv_nmos w=0.3u  l=0.13u ng=2
-XMswp2    srcp2 vss    tail  vss sg13_lv_nmos w=0.6u  l=0.13u ng=4
-XMswp3    srcp3 vss    tail  vss sg13_lv_nmos w=1.2u  l=0.13u ng=8
-XMswp4    srcp4 vss    tail  vss sg13_lv_nmos w=2.4u  l=0.13u ng=16
-XMswp5    srcp5 vdd    tail  vss sg13_lv_nmos w=4.8u  l=0.13u ng=32
+XMtrimp0  left  inp    srcp0 vss sg13_lv_nmos w=0.25u l=0.67u ng=1
+XMtrimp1  left  inp    srcp1 vss sg13_lv_nmos w=0.5u  l=0.67u ng=2
+XMtrimp2  left  inp    srcp2 vss sg13_lv_nmos w=1u    l=0.67u ng=4
+XMtrimp3  left  inp    srcp3 vss sg13_lv_nmos w=2u    l=0.67u ng=8
+XMtrimp4  left  inp    srcp4 vss sg13_lv_nmos w=4u    l=0.67u ng=16
+XMtrimp5  left  inp    srcp5 vss sg13_lv_nmos w=8u    l=0.67u ng=32
+XMtwinp0  vdd   inn    srcp0 vss sg13_lv_nmos w=0.25u l=0.67u ng=1
+XMtwinp1  vdd   inn    srcp1 vss sg13_lv_nmos w=0.5u  l=0.67u ng=2
+XMtwinp2  vdd   inn    srcp2 vss sg13_lv_nmos w=1u    l=0.67u ng=4
+XMtwinp3  vdd   inn    srcp3 vss sg13_lv_nmos w=2u    l=0.67u ng=8
+XMtwinp4  vdd   inn    srcp4 vss sg13_lv_nmos w=4u    l=0.67u ng=16
+XMtwinp5  vdd   inn    srcp5 vss sg13_lv_nmos w=8u    l=0.67u ng=32
+XMswp0    srcp0 vss    tail  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMswp1    srcp1 vss    tail  vss sg13_lv_nmos w=1u    l=0.13u ng=2
+XMswp2    srcp2 vss    tail  vss sg13_lv_nmos w=2u    l=0.13u ng=4
+XMswp3    srcp3 vss    tail  vss sg13_lv_nmos w=4u    l=0.13u ng=8
+XMswp4    srcp4 vss    tail  vss sg13_lv_nmos w=8u    l=0.13u ng=16
+XMswp5    srcp5 vdd    tail  vss sg13_lv_nmos w=16u   l=0.13u ng=32
 XMprep0   srcp0 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMprep1   srcp1 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
 XMprep2   srcp2 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMprep3   srcp3 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMprep4   srcp4 strobe vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u
-XMprep5   srcp5 strobe vdd   vdd sg13_lv_pmos w=1.2u  l=0.13u
+XMprep3   srcp3 strobe vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u
+XMprep4   srcp4 strobe vdd   vdd sg13_lv_pmos w=1.2u  l=0.13u
+XMprep5   srcp5 strobe vdd   vdd sg13_lv_pmos w=2.4u  l=0.13u
 
 * ---------------------------------------------------------------------------
 * SR latch

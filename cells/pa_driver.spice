@@ -13,15 +13,19 @@ XMN   out in vss vss     sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/5u))}
 * ---------------------------------------------------------------------------
 * Inverter forced high while en is low
 * ---------------------------------------------------------------------------
+* XMPX holds the stack node at vdd while en is low. Left floating, it is
+* pulled below vss by the running input and puts vdd plus a junction drop
+* across XMN.
 .subckt pa_gated_inv in en out vdd vss wn=1u wp=2u
 XMP   out in vdd vdd     sg13_lv_pmos w={wp} l=0.13u ng={max(1,floor(wp/5u))}
 XMPE  out en vdd vdd     sg13_lv_pmos w=1u l=0.13u
 XMN   out in x vss       sg13_lv_nmos w={wn} l=0.13u ng={max(1,floor(wn/5u))}
 XMNE  x en vss vss       sg13_lv_nmos w={3*wn} l=0.13u ng={max(1,floor(3*wn/5u))}
+XMPX  x en vdd vdd       sg13_lv_pmos w=2u l=0.13u
 .ends pa_gated_inv
 
 * ---------------------------------------------------------------------------
-* Two-input NAND and NOR
+* Two-input NAND
 * ---------------------------------------------------------------------------
 .subckt pa_nand2 a b out vdd vss wn=1u wp=1u
 XMPA  out a vdd vdd      sg13_lv_pmos w={wp} l=0.13u
@@ -30,18 +34,11 @@ XMNA  out a x vss        sg13_lv_nmos w={wn} l=0.13u
 XMNB  x b vss vss        sg13_lv_nmos w={wn} l=0.13u
 .ends pa_nand2
 
-.subckt pa_nor2 a b out vdd vss wn=1u wp=2u
-XMPA  x a vdd vdd        sg13_lv_pmos w={wp} l=0.13u
-XMPB  out b x vdd        sg13_lv_pmos w={wp} l=0.13u
-XMNA  out a vss vss      sg13_lv_nmos w={wn} l=0.13u
-XMNB  out b vss vss      sg13_lv_nmos w={wn} l=0.13u
-.ends pa_nor2
-
 * ---------------------------------------------------------------------------
 * Driver
 * ---------------------------------------------------------------------------
 * wfinal is the final stage's pmos width and scales with the core's switch
-* width, 56u for a 320u switch. The final nmos, the head and the bleed
+* width, 84u for a 320u switch. The final nmos, the head and the bleed
 * resistors follow it, so overlap and turn-off time stay put.
 .subckt pa_driver rf_in en gate_p gate_n rf_on vdd vss wfinal=84u
 
@@ -56,28 +53,24 @@ XTGP  rf_in vss n0 vdd   sg13_lv_pmos w=1.3u l=0.13u
 XN0   n0 act n1 vdd vss  pa_gated_inv wn=3u wp=6u
 XN1   n1 e vdd vss       pa_inv wn=10u wp=20u
 
-* weak latch aligns the two final-stage inputs, released while idle
-XXCE  c act_b e vdd vss  pa_nor2 wn=2u wp=8u
-XXEC  e act_b c vdd vss  pa_nor2 wn=2u wp=8u
-
 * final stage on a switched rail
 * The nmos is weaker than the pmos, so each gate rises before the other
 * falls and the switches make before they break.
 XFPP  gate_p c rail vdd  sg13_lv_pmos w={wfinal} l=0.13u ng={floor(wfinal/5u)}
-XFPN  gate_p c vss vss   sg13_lv_nmos w={wfinal*4/7} l=0.13u ng={floor(wfinal*4/35u)}
+XFPN  gate_p c vss vss   sg13_lv_nmos w={wfinal*2/3} l=0.13u ng={floor(wfinal*2/15u)}   ; overlap under 9 ps at fast
 XFNP  gate_n e rail vdd  sg13_lv_pmos w={wfinal} l=0.13u ng={floor(wfinal/5u)}
-XFNN  gate_n e vss vss   sg13_lv_nmos w={wfinal*4/7} l=0.13u ng={floor(wfinal*4/35u)}
-XHEAD rail hold_b vdd vdd sg13_lv_pmos w={6*wfinal} l=0.13u ng={floor(6*wfinal/5u)}
+XFNN  gate_n e vss vss   sg13_lv_nmos w={wfinal*2/3} l=0.13u ng={floor(wfinal*2/15u)}
+XHEAD rail hold_b vdd vdd sg13_lv_pmos w={10*wfinal} l=0.13u ng={floor(10*wfinal/5u)}   ; about a tenth of a final pmos's resistance
 CRAIL rail vss           60f                                 ; wiring, estimate
 
 * slow common turn-off
 * Idle forces c and e low, so both gates hang on the rail. The weak pull-up
 * on hold_b then opens the head over about 2 ns, and the bleeds take both
 * gates down together, so the choke current decays through the channels.
-XHI   act hold_b vdd vss pa_inv wn=2u wp=2u
+XHI   act hold_b vdd vss pa_inv wn=2u wp=3.3u                ; scaled with the head's gate
 XBSP  gate_p hold_b bp vss sg13_lv_nmos w=2u l=0.13u
 XBSN  gate_n hold_b bn vss sg13_lv_nmos w=2u l=0.13u
-XRBP  bp vss vss         rppd w=0.5u l={8u*56u/wfinal}       ; 4.2 kohm against about 0.8 pF a gate
+XRBP  bp vss vss         rppd w=0.5u l={8u*56u/wfinal}       ; 2.8 kohm at wfinal=84u
 XRBN  bn vss vss         rppd w=0.5u l={8u*56u/wfinal}
 
 * RF sense

@@ -262,19 +262,22 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Serious
      - Transformer balun, bank without divider, fixed drain capacitance cut
        to 0.1 pF.
-     - cal (search in d_cosim): PAE 23.1 % at tt (first circuit 17.5 %),
-       +7.66 dBm at slow (first circuit +3.65 dBm). Design runs at fixed
-       code put the drain at 1.2 V to 1.9 V at switch turn-on at every code
-       and corner, so the stack is still not switched at zero voltage. Open
+     - cal (search in d_cosim): PAE 23.5 % at tt (first circuit
+       17.5 %), +7.99 dBm at slow (first circuit +3.65 dBm). The
+       code sweep puts the drain at 1.1 V to 1.9 V at switch turn-on at
+       every code and corner, and the stack bench shows why: at code 8 the
+       core presents 1.6 pF to 1.8 pF and 6.4 mS to 7.1 mS a drain at f0,
+       about twice the capacitance that zero-voltage switching needs. Open
        (signoff/pending, zvs).
    * - 17
      - The off-state ring at f0 is not the zero-voltage condition.
      - Serious
      - The transient drain at turn-on is the criterion.
      - tank bench: the small-signal ring lies below f0 at every code, and the
-       transient shows no code with the drain near vss at turn-on. The
+       code sweep shows no code with the drain near vss at turn-on. The
        calibration of the ring against zero-voltage switching could not be
-       made, because no code reaches it. Open.
+       made, because no code reaches it. The stack bench takes its place as
+       the measure of the drain's load. Open.
    * - 18
      - The bank's fixed part was three times its span.
      - Serious
@@ -286,19 +289,20 @@ switches or drive are named as such and described in doc/sizing.rst.
      - The power chain assumed a network 0.7 dB better than measured.
      - Serious
      - Chain rebuilt from runs with the choke and stack loss priced.
-     - cal at slow prints the supply of each rail (25.5 mW amplifier, 5.0 mW
-       driver, 0.13 mW calibration path). The split into switch, choke and
-       network power is in doc/sizing.rst from the design runs; cal does not
-       print it.
+     - cal prints the amplifier's supply split into switch and core,
+       choke and network power at every corner. At slow
+       the amplifier draws 28.4 mW for 6.3 mW out, of which 18.0 mW is lost
+       in the switches and core, 2.7 mW in the chokes and 1.5 mW in the
+       network.
    * - 20
      - The cascode gate window rested on a threshold drop the circuit does
        not show.
      - Serious
      - Three-diode lv clamp on the gate.
-     - stress bench at fast (power-up, search, settled code, RF stopping,
-       RF restarting, en falling): the switch node peaks at 1.44 V against
-       1.6 V (first circuit 1.78 V) with the gate near 1.65 V. The row stays
-       open at 1.018 on a driver device (signoff/pending).
+     - stress bench at fast, split into a search run and a stop-event run
+       at code 8: 0.9906 of the rating on the bank MSB's code inverter in
+       the stop run and 0.9901 on a comparator trim switch in the search
+       run (first circuit 1.11). Met with under 1 % of margin.
    * - 21
      - The capacitance, span and on-resistance rows did not close together.
      - Serious
@@ -310,18 +314,22 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Neighbouring codes differed by about 1 mV at the detector.
      - Serious
      - det swing raised, 6-bit trim near 0.5 mV, vote over three strobes.
-     - detector bench: det_slope 0.86 at slow (swing 0.76 V). offset bench:
-       untrimmed sigma 3.65 mV over 30 samples at tt, trimmed residual sigma
-       0.23 mV. Output moves by 0.05 dB to 0.1 dB per code, so neighbouring
-       codes still differ by 1 mV or less at det. Open.
+     - detector bench: det_slope 0.86 at slow. The trim unit is 0.6 mV to
+       1.2 mV over the corners (calibration-path runs). The code sweep gives
+       0.4 mV to 3 mV of det between the PAE optimum and its neighbours,
+       below three times the trimmed offset plus three sigma of noise. Open.
    * - 23
      - The simulation-time budget did not follow from the schedule.
      - Serious
      - 4 ps maximum step (doc/sizing.rst, section 4), reltol 1e-3 in the
        whole-amplifier benches, trim inside the settling wait.
-     - cal still takes about 20 minutes a corner, because the search runs
-       7 to 11 steps. The stress bench was not split, and the sign-off part
-       of CI took 51 minutes on 8 cores. Open.
+     - ngspice cut trtol to 1 beside the logic's bridges. With trtol 7 kept
+       and an 8 ps step, cal runs 2.2 times faster for 0.003 dB of Pout
+       (doc/sizing.rst, section 4). The stress bench is split into a search
+       run and a stop-event run from a settled state, run side by side.
+       Each cal still runs 11 or 12 search steps to 952 ns to 972 ns, over
+       its 15 CPU minutes, and the sign-off's CPU time is over budget
+       (README). Open.
    * - 24
      - The start-up doubler was added on a mistuned network.
      - Minor
@@ -371,12 +379,20 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Serious
      - 6-bit trim, successive approximation with a vote of up to three
        strobes a bit.
-     - offset bench at tt: range -30.7 mV to +17.6 mV, residual sigma
-       0.23 mV over 30 samples. At slow_cold the trim collapses to -6.8 mV to
-       +2.3 mV and lands at codes 55 to 63 (calibration-path bench). Open.
+     - Twin trim units (doc/failures.rst, 3.8). Calibration-path runs: range
+       -39.9 mV to +23.9 mV at tt, -23.1 mV to +14.6 mV at slow_cold and
+       -46.9 mV to +28.9 mV at fast, covering three sigma on both sides at
+       every corner, with a unit of 0.6 mV to 1.2 mV. offset bench at tt:
+       untrimmed sigma 3.17 mV over 30 samples, mean -5.1 mV (the trim's
+       fixed part). The trim, run on two mismatch samples, left -0.9 mV and
+       -0.7 mV, so the residual has a fixed part of about one unit; its
+       30-sample run was not made. Range met, residual open.
 
-Finding 4 is decided by the whole-circuit design runs at fixed code: at tt
-the output, and so det, falls monotonically from code 0 to code 15 while the
-PAE peaks at code 8, and cal at tt settles on code 0. The detector at rf_out
+Finding 4 is decided by the code sweep of the retuned circuit (``make
+sweep``, schematic, doc/sizing.rst, section 5). At tt the PAE peaks at code
+7 while det falls monotonically from code 0 to code 15, and at slow_cold the
+PAE peaks at code 5 while det peaks at code 0, and at fast the PAE peaks
+at code 7 and det at code 1. Only at slow do the two maxima lie close (det
+at code 8, PAE at code 10). The detector at rf_out
 does not peak at the PAE optimum, so the sensed quantity must change. This
 stays open on signoff/pending (pae_optimum).

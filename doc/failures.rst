@@ -94,7 +94,12 @@ fix that went in. The runs are schematic runs at the corner named.
    sine with about 110 ps edges (10 % to 90 %), and the drain peaks at only
    1.7 vdd. The driver's final stage was widened from 56 um to 84 um of
    pmos, which gained 0.8 dB at slow, and 6.3 mW at tt is the price. Ideal
-   drive still gives 0.5 dB more. Not fixed.
+   drive still gave 0.95 dB more on the signal path at code 8 (design run).
+   Dropping the weak latch between the final stage's inputs, a 2/3 final
+   nmos and a head ten times the final pmos then gave 0.38 dB more at slow
+   for 5.99 mW at tt (driver bench), and 0.57 dB of the gap remains. A
+   wider final stage alone loses output, because the pre-stage cannot drive
+   it (2.8). Not fixed.
 
 1.14 Bank moves the slow corner little
    With the drive and stack above, the whole range of codes moves the output
@@ -120,6 +125,39 @@ fix that went in. The runs are schematic runs at the corner named.
    A fixed 100 kohm and 300 kohm off-bias divider settled the MSB's nodes
    in about 90 ns, past the 30 ns code settle. The bias resistors scale as
    one over the bit's weight (about 18 ns).
+
+1.18 Output at slow still 1.4 dB short (third attempt)
+   The signal path alone at slow and code 8 (design runs,
+   ``sweep/design_runs/signal_path.py``) gives +7.58 dBm and 18.8 % PAE.
+   Each lever was bounded with an ideal element in its place. An ideal
+   1.7 V cascode gate gives +8.20 dBm and 1.9 V gives +7.96 dBm, ideal
+   drive gives +8.53 dBm, and both together +8.84 dBm. Halving the bank
+   and dropping the fixed drain capacitance lowers the drain at turn-on
+   from 1.41 V to 0.99 V but costs 0.5 dB. A cascode gate that follows the
+   switch gate (an ideal source adding 0.8 of the switch gate's swing)
+   gives +9.33 dBm and 26.3 % PAE, but a capacitor from the switch gate
+   that does the same doubles the driver's supply at fast (10.5 mW to
+   21 mW) and stops the start-up at slow, because the pump loses its swing.
+   A cascode gate coupled from the other drain (0.3 pF and 0.6 pF) gave
+   +6.36 dBm and +7.71 dBm, because the own drain reaches the gate through
+   the cascode's gate capacitance more strongly. The stack bench puts the
+   cause in numbers: with the drain driven by the ideal half-sine at slow,
+   the core at code 8 presents 1.59 pF and 6.4 mS at f0, about twice the
+   capacitance that the network needs for zero-voltage switching and a
+   conductance near the load's own. The row stays open with its best
+   figure (signoff/pending).
+
+1.19 Search runs to the end of the range at tt (third attempt)
+   The first circuit's bank moved det by 8.7 mV over all codes, and the
+   retuned circuit's output falls monotonically from code 0 to code 15 at
+   tt, so the search takes 9 steps and settles on code 0. With the bank
+   halved and the fixed drain capacitance removed (design runs), the output
+   at tt rises from code 0 to code 15 instead (+10.46 dBm, +10.54 dBm,
+   +10.56 dBm at codes 0, 8 and 15), so a bank between the two would put the
+   output's maximum inside the range. The output would then change by under
+   0.05 dB between neighbouring codes, far below the detector's resolution
+   (design-review finding 22), and the search would stop on noise rather
+   than on the optimum. The row stays open (signoff/pending).
 
 2. Driver
 ---------
@@ -157,6 +195,28 @@ fix that went in. The runs are schematic runs at the corner named.
    switch. A gated inverter with a 3 um input device over a wide enable
    nmos replaced it.
 
+2.7 Gated inverter overstressed while disabled
+   With en low and the RF input running, the node between a gated
+   inverter's input nmos and its enable nmos floated and was pulled below
+   vss by the input, so the input nmos carried vdd plus a junction drop.
+   The stress bench at fast read 1.63 V on it (1.018 of the rating). A
+   2 um pmos now holds that node at vdd while en is low, and the driver's
+   worst device reads 1.44 V at fast with en falling under a running input
+   (short driver deck). A 1 um pmos still let the node reach 1.46 V.
+
+2.8 Final stage of 112 um starved by its pre-stage
+   With the final pmos at 112 um the pre-stage drove a fan-out near six,
+   the switch gate no longer returned to 0 V at slow (0.18 V trough), h2
+   rose to -17.6 dBc and the output fell by 0.24 dB (design run). The final
+   stage stays at 84 um, and the pre-stages stay as they are because wider
+   ones put the driver over 6 mW at tt.
+
+2.9 Overlap at fast over 10 ps without the latch
+   Removing the weak latch between the final stage's inputs saved 0.4 mW
+   at tt but raised the overlap at fast to 10.8 ps. The final nmos went
+   from 4/7 to 2/3 of the pmos, which gives 8.3 ps. Pre-stages skewed to
+   the nmos gave 20.7 ps and were dropped.
+
 3. Calibration path
 -------------------
 
@@ -190,6 +250,39 @@ fix that went in. The runs are schematic runs at the corner named.
    A 12 um input pair and minimum-length latch devices gave 4.15 mV over 30
    samples. A 16 um by 0.5 um pair and 3 um by 0.3 um latch devices give
    2.67 mV.
+
+3.8 Trim range collapsed at slow_cold
+   At slow_cold the trim spanned only -6.8 mV to +2.3 mV. Each trim unit's
+   channel charge came out of its own hold at the strobe, against the
+   unit's current, and the 0.15 um units carried only 0.3 to 0.65 of the
+   input pair's current density at ss cold, so the kickback cancelled most
+   of their effect. Each unit now has a twin on the other input that shares
+   its switched source and drains into vdd, and the units are 0.25 um by
+   0.67 um fingers. The range is -23.1 mV to +14.6 mV at slow_cold and
+   -46.9 mV to +28.9 mV at fast, with a unit of 0.6 mV to 1.2 mV.
+
+3.9 Longer trim units ran backwards
+   Units of 0.3 um by 0.8 um without twins moved the switching point to
+   -1.0 mV, -2.2 mV and -6.8 mV at codes 0, 32 and 63 at tt, because the
+   kickback outweighed their current. The twins fixed it.
+
+3.10 Drain-steered trim units reversed the trim's sign
+   Steering each unit's drain between the latch node and vdd added more
+   drain capacitance than current, and the trim ran the wrong way. That
+   form was dropped.
+
+3.11 Trim decided on a rising det
+   With the trim starting 90 ns after go, the first bit was held 329 mV
+   below det's level at the climb's start at slow_cold, where the offset
+   moves by 5 mV/V to 37 mV/V of det. Both holds now track det through the
+   whole wait and are held once, 100 ns after go, and the bits are strobed
+   back to back. det then rises by 17 mV to 27 mV before the climb, about a
+   third to two thirds of a trim unit of offset.
+
+3.12 One-cycle track pulled det down
+   Tracking the holds for one cycle from about 0 V pulled det down through
+   the hold capacitance, and it was held 47 mV low at slow_cold. The holds
+   track through the whole wait instead.
 
 4. Benches and measurement
 --------------------------
@@ -227,3 +320,22 @@ fix that went in. The runs are schematic runs at the corner named.
    at 150 ns, because the cascode gate bias settled slowly. The bias divider
    was retuned (1.6), and 160 ns still leaves det moving by 8 mV to 12 mV
    between windows.
+
+4.8 Stop events overstressed the driver
+   The first stop-event run at fast read 1.0102 of the rating on the
+   driver's gated inverter, about 1.8 ns after the RF input stopped, when
+   the enable turned off and the stack node floated (2.7). It read 0.9906
+   after that fix, on the bank MSB's code inverter (1.585 V from gate to
+   drain), whose gate follows the logic's rail. The supplies ring through
+   the package when the RF input restarts, and the first run read vdd_aux
+   at 1.53 V and vdd_pa at 1.50 V there. The margin is thin and the rails'
+   damping is not designed yet.
+
+4.9 Capacitor rows of stress.csv split
+   The pair label of a cap_cmim, v(plus,minus), split its row into an extra
+   column. The file is now written with quoting.
+
+4.10 Unsaved device currents read as constants
+   A capacitor current read as an @ vector that was not saved before the
+   run came out as one constant value and gave a wrong network power. The
+   cal deck saves it, and post_cal fails on a current that never changes.

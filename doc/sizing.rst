@@ -150,8 +150,111 @@ first 56 um final stage.
      - 2.49 at tt (bank bench)
    * - Driver at tt
      - 6 mW or less
-     - 6.28 mW into the switch gates alone (driver bench, 84 um final
-       pmos), 7.8 mW with the pump's load in cal; not met
+     - 5.99 mW into the switch gates alone (driver bench, 84 um final
+       pmos, no input latch); the pump's load adds to it in cal
+
+The remaining levers at slow were bounded on the whole signal path (driver,
+core with bank and pump, chokes, balun and load, code 8, 150 ns, last 40
+periods, script ``sweep/design_runs/signal_path.py``). Each row replaces
+one part by an ideal element, so these are design runs and sign nothing off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal path at slow, code 8
+     - Pout (dBm)
+     - PAE (%)
+     - Drain at turn-on (V)
+   * - As built
+     - 7.58
+     - 18.8
+     - 1.41
+   * - Cascode gate held at 1.7 V
+     - 8.20
+     - 20.1
+     - 1.61
+   * - Cascode gate held at 1.9 V
+     - 7.96
+     - 17.5
+     - 1.70
+   * - Ideal drive (30 ps edges through 2 ohm)
+     - 8.53
+     - 24.5 (no driver)
+     - 1.28
+   * - Ideal drive, cascode gate at 1.9 V
+     - 8.84
+     - 22.2 (no driver)
+     - 1.54
+   * - Bank at half size, no fixed drain capacitor
+     - 7.06
+     - 15.6
+     - 0.99
+   * - Cascode gate following the switch gate, 0.4 of its swing
+     - 8.69
+     - 23.3
+     - 1.48
+   * - Cascode gate following the switch gate, 0.8 of its swing
+     - 9.33
+     - 26.3
+     - 1.56
+
+Only a cascode gate that follows the switch gate reaches the output row,
+because it lowers the cascode's resistance while it conducts and keeps the
+switch node low while it is off (1.10 V in place of 1.42 V at fast). The
+ideal source that does it delivers the gate's charge for free. A coupling
+capacitor from the switch gate that does the same (1.5 pF to 5 pF behind
+10 kohm) doubles the driver's supply at fast and stops the start-up at slow
+(doc/failures.rst, 1.18), so it was not built.
+
+The stack bench (``signoff sim signoff/lastune.toml stack``, schematic)
+measures the core as the network sees it. Both switches are driven with
+40 ps edges through 5 ohm, the bank is held at code 8, and each drain is
+forced to the ideal current-mode waveform, a half-sine of peak pi vdd
+(capped at 3.4 V) while its switch is off and zero while it is on. The
+fundamental of drain_p's current against its voltage over the last 40
+periods of 200 ns gives the effective capacitance and conductance at f0.
+The following table gives the figures at each corner that finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Drain peak (V)
+     - Capacitance (pF)
+     - Conductance (mS)
+     - Power into one drain (mW)
+     - Cascode gate (V)
+     - Switch node peak (V)
+   * - tt
+     - 3.40
+     - 1.70
+     - 6.70
+     - 14.8
+     - 1.65
+     - 1.50
+   * - slow
+     - 3.39
+     - 1.59
+     - 6.40
+     - 13.9
+     - 1.62
+     - 1.32
+   * - fast
+     - 3.40
+     - 1.79
+     - 7.06
+     - 15.5
+     - 1.65
+     - 1.66
+
+The core at code 8 presents about twice the 0.85 pF a drain at which the
+network reaches zero-voltage switching with ideal switches (section 1), and
+a conductance near the load's own (about 8.7 mS a drain). This is why no
+code switches at zero voltage and why the efficiency of every stack tried
+stays near half of the ideal switch's. At fast the forced 3.4 V peak puts
+the switch node at 1.66 V, above its rating, while in the amplifier the
+drain peaks near 3.0 V and the switch node at 1.42 V. At slow_cold the run
+did not finish within the bench's 10 minutes.
 
 3. Cascode gate bias
 --------------------
@@ -171,133 +274,132 @@ top diode's body (doc/failures.rst, 1.11).
 ------------
 
 The signal path alone (driver, core, chokes, balun and load) at code 8 and
-tt (design run, 150 ns, last 40 periods) gave 10.18 dBm with a maximum time step of 1 ps, 2 ps, 4 ps and 8 ps, all
-within 0.01 dB. The four runs, made side by side, took 216 s, 117 s, 83 s and 90 s of CPU. The benches
-that run the whole amplifier use 4 ps. With reltol 1e-3 in place of 1e-4
-the sweep bench (whole amplifier with the calibration path, code 8, tt,
-80 ns) ran in 93 s against 115 s of CPU, and over 160 ns Pout moved by
-0.007 dB and det by 0.6 mV, so those benches use 1e-3.
+tt (design run, 150 ns, last 40 periods) gave 10.18 dBm with a maximum time
+step of 1 ps, 2 ps, 4 ps and 8 ps, all within 0.01 dB. The four runs, made
+side by side, took 216 s, 117 s, 83 s and 90 s of CPU, so the signal path
+alone is held by the truncation error rather than by the maximum step. With
+reltol 1e-3 in place of 1e-4 the sweep bench (whole amplifier with the
+calibration path, code 8, tt, 80 ns) ran in 93 s against 115 s of CPU, and
+over 160 ns Pout moved by 0.007 dB and det by 0.6 mV.
+
+ngspice cuts trtol from 7 to 1 when XSPICE devices are present, so the cal
+and stress decks, which hold the logic's bridges, ran at the maximum step
+almost everywhere. The cal deck at tt (whole amplifier with the search
+logic, 120 ns from power-up, last 40 periods, four runs side by side on a
+loaded machine) gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Maximum step
+     - Time points
+     - CPU (s)
+     - Pout (dBm)
+     - det (V)
+     - Supply (mW)
+   * - 1
+     - 4 ps
+     - 35471
+     - 451
+     - 10.310
+     - 0.7223
+     - 45.31
+   * - 7
+     - 4 ps
+     - 33276
+     - 417
+     - 10.306
+     - 0.7219
+     - 45.31
+   * - 1
+     - 8 ps
+     - 27489
+     - 302
+     - 10.317
+     - 0.7219
+     - 45.31
+   * - 7
+     - 8 ps
+     - 19311
+     - 200
+     - 10.307
+     - 0.7208
+     - 45.23
+
+The cal deck now runs with trtol 7 kept (``.option xtrtol=7``) and an 8 ps
+step, 2.2 times faster than before for 0.003 dB of Pout and 1.5 mV of det,
+which shifts both holds alike. The stability, start-up and sweep decks hold
+no XSPICE device and use the 8 ps step as well. The two stress decks use the same
+settings. Their figure is a peak read at the time points, and a sine of f0
+read at 8 ps steps peaks at most 0.2 % low, less where the truncation error
+shortens the step near a crest.
 
 5. Code dependence
 ------------------
 
-The code sweep of the retuned circuit was not run with ``make sweep``. In its
-place, design runs of the signal path alone (driver, core, chokes, balun and
-load, no calibration path, each code held, 200 ns, last 40 periods, first
-three-nmos gate clamp) give the dependence on the code at every corner. The
-following table gives Pout, PAE and the drain voltage at switch turn-on.
+The code sweep (``make sweep``, schematic) holds each of the 16 codes at
+each corner for 160 ns with the whole amplifier, calibration path included,
+and takes its figures over the last 40 periods. Its tables and plots are
+doc/code_sweep_CORNER.csv and .png. The run used the final signal path and
+detector, with the comparator's earlier trim units, which carry no signal
+while the trim pins are held. The following table gives, at each corner,
+the code of highest PAE and the figures there, the code of highest det, and
+det's step to the neighbouring codes of the optimum.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Code
-     - Pout (dBm)
-     - PAE (%)
-     - Drain at turn-on (V)
+     - PAE optimum
+     - Pout there (dBm)
+     - PAE there (%)
+     - Drain at turn-on there (V)
+     - det maximum
+     - det to neighbours (mV)
+     - Largest det drift (mV)
    * - tt
+     - 7
+     - 10.41
+     - 23.8
+     - 1.61
      - 0
-     - 10.69
-     - 23.5
-     - 1.17
-   * - tt
-     - 4
-     - 10.63
-     - 23.9
-     - 1.37
-   * - tt
-     - 8
-     - 10.57
-     - 24.1
-     - 1.55
-   * - tt
-     - 12
-     - 10.49
-     - 24.1
-     - 1.67
-   * - tt
-     - 15
-     - 10.43
-     - 24.0
-     - 1.75
+     - 1.5, 1.8
+     - 0.7
    * - slow
-     - 0
-     - 7.58
-     - 17.7
-     - 1.18
-   * - slow
-     - 4
-     - 7.67
-     - 18.5
-     - 1.30
-   * - slow
-     - 8
-     - 7.70
+     - 10
+     - 7.90
      - 19.0
-     - 1.40
-   * - slow
-     - 12
-     - 7.70
-     - 19.3
-     - 1.49
-   * - slow
-     - 15
-     - 7.67
-     - 19.3
-     - 1.57
-   * - slow_cold
-     - 0
-     - 9.28
-     - 23.7
-     - 1.27
-   * - slow_cold
-     - 4
-     - 9.21
-     - 24.0
-     - 1.44
-   * - slow_cold
+     - 1.60
      - 8
-     - 9.12
-     - 24.1
+     - 0.4, 0.9
+     - 11.1
+   * - slow_cold
+     - 5
+     - 9.40
+     - 24.3
+     - 1.63
+     - 0
+     - 3.0, 2.7
+     - 10.4
+   * - fast
+     - 7
+     - 11.92
+     - 25.8
      - 1.56
-   * - slow_cold
-     - 12
-     - 9.02
-     - 24.0
-     - 1.65
-   * - slow_cold
-     - 15
-     - 8.94
-     - 23.7
-     - 1.71
-   * - fast
-     - 0
-     - 12.36
-     - 25.9
-     - 1.05
-   * - fast
-     - 4
-     - 12.26
-     - 26.2
-     - 1.31
-   * - fast
-     - 8
-     - 12.16
-     - 26.4
-     - 1.54
-   * - fast
-     - 12
-     - 12.07
-     - 26.3
-     - 1.73
-   * - fast
-     - 15
-     - 12.00
-     - 26.1
-     - 1.85
+     - 1
+     - 1.0, 1.6
+     - 0.2
 
-The output falls from code 0 to code 15 at tt, slow_cold and fast, while the
-PAE peaks at code 8 or 12 and moves by about one point over the whole range.
-At slow the output peaks at code 8 and the PAE at code 12. No code brings the
-drain within 0.1 vdd of vss at turn-on. The detector follows the output, so
-a search on det runs toward code 0 at three of the four corners (finding 4).
+The PAE optimum lies inside codes 1 to 14 at every corner and within two
+codes of mid-scale at tt, but the PAE moves by only 0.5 to 1 point over the
+whole range, and the output by 0.1 dB to 0.4 dB. No code brings the drain
+within 0.1 vdd of vss at turn-on: it sits between 1.1 V and 1.9 V at every
+code and corner, because the core presents about twice the capacitance
+that zero-voltage switching needs (section 2). det between the optimum and
+its neighbours is 0.4 mV to 3 mV, below three times the trimmed offset plus
+three sigma of noise, and at slow and slow_cold det still drifts by about
+10 mV between the last two windows at 160 ns, so the sweep is not settled
+there. det peaks two or more codes away from the PAE optimum at every corner
+(finding 4). The fast corner's codes 4 to 11 timed out on the first pass on
+a loaded machine and were run again alone.

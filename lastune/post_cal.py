@@ -26,7 +26,20 @@ RF_PIN = "v(rf_in)"
 RF_SOURCE = "i(vsrc_rf)"
 CODE_BITS = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 DONE = "v(done)"
-COLUMNS = ["v(rf_out)", LOAD, *SUPPLIES, RF_PIN, RF_SOURCE, *CODE_BITS, DONE]
+
+# Output network, each branch with the nodes that it runs between (None for vss)
+PA_SUPPLY = "i(vsup_pa)"
+CHOKES = [("v(vdd_pa)", "v(xdut.drain_p)", "l.xdut.xchp.xl.l1#branch"),
+          ("v(vdd_pa)", "v(xdut.drain_n)", "l.xdut.xchn.xl.l1#branch")]
+PRIMARY = ("v(xdut.drain_p)", "v(xdut.drain_n)", "l.xdut.xbal.lpri#branch")
+
+# The winding capacitance at the hot end returns about 0.2 mW from the
+# secondary at tt, 7 % of the network's loss, so the balun's input counts it.
+WINDING = [("v(xdut.drain_p)", None, "@c.xdut.xbal.cwps[i]"),
+           ("v(xdut.drain_n)", None, "@c.xdut.xbal.cwns[i]")]
+NETWORK = list(dict.fromkeys(name for branch in [*CHOKES, PRIMARY, *WINDING] for name in branch if name))
+
+COLUMNS = ["v(rf_out)", LOAD, *SUPPLIES, RF_PIN, RF_SOURCE, *CODE_BITS, DONE, *NETWORK]
 
 
 # ---------------------------------------------------------------------------
@@ -115,6 +128,36 @@ def powers(data, vdd):
     return pout, pin, pdc
 
 
+def branch_power(data, branch):
+    """Mean power into a branch, its current taken from the first node to the second."""
+    high, low, current = branch
+    voltage = column(data, high) - (column(data, low) if low else 0)
+    flow = column(data, current)
+
+    # An @ vector that no save line named before the run holds its last value
+    # at every point, so a current that never moves was not recorded.
+    if np.ptp(flow) == 0:
+        raise MeasureError(f"{current} holds one value throughout (save it before the run)")
+    return measure.mean(data["time"], voltage * flow, F0, PERIODS)
+
+
+def breakdown(data, vdd, pout):
+    """Switch-and-core, choke and network power of the amplifier rail, in W.
+
+    The three parts and the output power add up to the rail's supply power.
+    Harmonics that reach the load count as network power.
+    """
+    supply = measure.pdc_w(data["time"], vdd, [-column(data, PA_SUPPLY)], F0, PERIODS)
+    choke = sum(branch_power(data, branch) for branch in CHOKES)
+    network = sum(branch_power(data, branch) for branch in [PRIMARY, *WINDING]) - pout
+    if choke <= 0:
+        raise MeasureError(f"the chokes take {choke:.4g} W, not a loss (check the sign of their currents)")
+    if network <= 0:
+        raise MeasureError(f"the balun takes {-network:.4g} W less than the output power "
+                           f"(check the sign of {PRIMARY[2]})")
+    return supply - choke - network - pout, choke, network
+
+
 def figures(data, vdd):
     t = data["time"]
     steps, final_code, settled = search(data, vdd)
@@ -126,15 +169,19 @@ def figures(data, vdd):
     pout, pin, pdc = powers(data, vdd)
     rails = {f"pdc_{name[7:-1]}_mw": 1e3 * measure.pdc_w(t, vdd, [-column(data, name)], F0, PERIODS)
              for name in SUPPLIES}
+    switch, choke, network = breakdown(data, vdd, pout)
     return {
-        "pout_dbm":   measure.dbm(pout),
-        "pae_pct":    100 * measure.pae(pout, pin, pdc),
-        "pdc_mw":     1e3 * pdc,
-        "h2_dbc":     measure.h2_dbc(t, column(data, LOAD), F0, PERIODS),
-        "steps":      steps,
-        "pin_dbm":    measure.dbm(pin),
-        "final_code": final_code,
+        "pout_dbm":    measure.dbm(pout),
+        "pae_pct":     100 * measure.pae(pout, pin, pdc),
+        "pdc_mw":      1e3 * pdc,
+        "h2_dbc":      measure.h2_dbc(t, column(data, LOAD), F0, PERIODS),
+        "steps":       steps,
+        "pin_dbm":     measure.dbm(pin),
+        "final_code":  final_code,
         **rails,
+        "pswitch_mw":  1e3 * switch,
+        "pchoke_mw":   1e3 * choke,
+        "pnetwork_mw": 1e3 * network,
     }
 
 

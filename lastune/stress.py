@@ -2,6 +2,7 @@
 # stress.py   peak terminal voltages of every kit device
 # ---------------------------------------------------------------------------
 
+import csv
 import dataclasses
 import math
 import os
@@ -227,7 +228,12 @@ def ratios(devices, peaks):
     for device in devices:
         for (one, other), rating in RATINGS[device.cell][1].items():
             key = tuple(sorted((device.nodes[one], device.nodes[other])))
-            peak = 0.0 if key[0] == key[1] else peaks[key]
+            if key[0] == key[1]:
+                peak = 0.0
+            elif key in peaks:
+                peak = peaks[key]
+            else:
+                raise StressError(f"{device.path} has no peak across {key[0]} and {key[1]}")
             yield peak / rating, device, (one, other), peak, rating
 
 
@@ -240,6 +246,27 @@ def worst(devices, peaks):
     if found is None:
         raise StressError("the circuit holds no rated kit device")
     return found
+
+
+def merged(runs):
+    """(ratio, device, pair, peak, rating, deck) of every rated pair, each the worst over the decks.
+
+    runs holds (deck, devices, peaks) for each deck. A device keeps its place
+    from the first deck that holds it, and of equal ratios the earlier deck wins.
+    """
+    rows, cells = {}, {}
+    for deck, devices, peaks in runs:
+        for device in devices:
+            cell, first = cells.setdefault(device.path, (device.cell, deck))
+            if cell != device.cell:
+                raise StressError(f"{device.path} is a {cell} in {first} and a {device.cell} in {deck}")
+        for ratio, device, pair, peak, rating in ratios(devices, peaks):
+            key = (device.path, pair)
+            if key not in rows or ratio > rows[key][0]:
+                rows[key] = (ratio, device, pair, peak, rating, deck)
+    if not rows:
+        raise StressError("the decks hold no rated kit device")
+    return list(rows.values())
 
 
 # ---------------------------------------------------------------------------
@@ -345,18 +372,41 @@ def build(deck_path, header_path, netlist_path, root, folder):
 # Run
 # ---------------------------------------------------------------------------
 
-def simulate(text, folder):
+def start(text, folder):
     deck = Path(folder) / "run.sp"
     log = Path(folder) / "run.log"
     deck.write_text(text)
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+
+
+def finish(process, folder):
+    status = process.wait()
+    log = Path(folder) / "run.log"
     report = log.read_text(errors="replace")
     errors = [line.strip() for line in report.splitlines() if ERRORS.search(line)]
-    if done.returncode or errors:
-        cause = errors[0] if errors else f"exit status {done.returncode}"
+    if status or errors:
+        cause = errors[0] if errors else f"exit status {status}"
         raise StressError(f"ngspice failed ({cause}); see {log}")
     return report
+
+
+def simulate(text, folder):
+    return finish(start(text, folder), folder)
+
+
+def simulate_all(jobs):
+    """Reports of (text, folder) jobs, all run at once. Every job is waited for before a failure is raised."""
+    processes = [start(text, folder) for text, folder in jobs]
+    reports, failures = [], []
+    for process, (_, folder) in zip(processes, jobs):
+        try:
+            reports.append(finish(process, folder))
+        except StressError as error:
+            failures.append(str(error))
+    if failures:
+        raise StressError("; ".join(failures))
+    return reports
 
 
 def peaks(report, found):
@@ -374,37 +424,58 @@ def peaks(report, found):
     return values
 
 
-def table(devices, values, path):
-    rows = sorted(ratios(devices, values), key=lambda row: -row[0])
-    lines = ["ratio,device,cell,pair,peak_v,rating_v"]
-    for ratio, device, pair, peak, rating in rows:
-        lines.append(f"{ratio:.4f},{device.path},{device.cell},{label(*pair)},{peak:.4f},{rating:g}")
-    Path(path).write_text("\n".join(lines) + "\n")
+def table(rows, path):
+    with open(path, "w", newline="") as file:
+        writer = csv.writer(file, lineterminator="\n")
+        writer.writerow(["ratio", "device", "cell", "pair", "peak_v", "rating_v", "deck"])
+        for ratio, device, pair, peak, rating, deck in sorted(rows, key=lambda row: -row[0]):
+            writer.writerow([f"{ratio:.4f}", device.path, device.cell, label(*pair), f"{peak:.4f}", f"{rating:g}",
+                             deck])
+
+
+def describe(ratio, device, pair, peak, rating):
+    return (f"{device.path} ({device.cell}), {label(*pair)} peaks at {peak:.4f} V against {rating:g} V, "
+            f"ratio {ratio:.4f}")
 
 
 def main(arguments):
     try:
-        if len(arguments) != 1:
-            raise StressError("usage: python3 -m lastune.stress DECK")
+        if not arguments:
+            raise StressError("usage: python3 -m lastune.stress DECK [DECK ...]")
         settings = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR")}
         if missing := [f"SIGNOFF_{key}" for key, value in settings.items() if not value]:
             raise StressError(f"{', '.join(missing)} not set")
-        for path in (arguments[0], settings["HEADER"], settings["NETLIST"]):
+        for path in (*arguments, settings["HEADER"], settings["NETLIST"]):
             if not Path(path).is_file():
                 raise StressError(f"{path} does not exist")
+        names = [Path(path).name for path in arguments]
+        if len({Path(path).stem for path in arguments}) != len(arguments):
+            raise StressError(f"two decks share a name ({', '.join(names)}), and each needs its own folder")
 
-        root, folder = Path.cwd(), Path(settings["DIR"])
-        text, devices, found = build(arguments[0], settings["HEADER"], settings["NETLIST"], root, folder)
-        values = peaks(simulate(text, folder), found)
-        ratio, device, (one, other), peak, rating = worst(devices, values)
-        table(devices, values, folder / "stress.csv")
+        # One folder a deck, for its run files and d_cosim links
+        root, folder = Path.cwd(), Path(settings["DIR"]).resolve()
+        builds = []
+        for path in arguments:
+            place = folder / Path(path).stem
+            place.mkdir(parents=True, exist_ok=True)
+            builds.append((*build(path, settings["HEADER"], settings["NETLIST"], root, place), place))
+
+        reports = simulate_all([(text, place) for text, _, _, place in builds])
+        runs = [(name, devices, peaks(report, found))
+                for name, (_, devices, found, _), report in zip(names, builds, reports)]
+        rows = merged(runs)
+        table(rows, folder / "stress.csv")
+        ratio, device, pair, peak, rating, deck = max(rows, key=lambda row: row[0])
+        each = [(name, worst(devices, values)) for name, devices, values in runs]
     except StressError as error:
         print(f"stress failed: {error}", file=sys.stderr)
         return 1
 
     print(f"rating_ratio = {ratio:.4f}")
-    print(f"rated_devices = {len(devices)}")
-    print(f"worst is {device.path} ({device.cell}), {label(one, other)} peaks at {peak:.4f} V against {rating:g} V")
+    print(f"rated_devices = {len({row[1].path for row in rows})}")
+    print(f"worst is {describe(ratio, device, pair, peak, rating)}, in {deck}")
+    for name, row in each:
+        print(f"worst of {name} is {describe(*row)}")
     return 0
 
 

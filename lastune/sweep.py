@@ -210,7 +210,7 @@ def write_table(rows, corner):
     table = TABLE.format(corner=corner)
     os.makedirs(os.path.dirname(table), exist_ok=True)
     with open(table, "w", newline="") as file:
-        file.write(f"# code sweep, bench {BENCH} of {CONFIG}, schematic at {corner}, "
+        file.write(f"# written by python3 -m lastune.sweep: code sweep, bench {BENCH} of {CONFIG}, schematic at {corner}, "
                    f"figures over the last {PERIODS} RF periods\n")
         writer = csv.writer(file)
         writer.writerow(["code", *FIGURES])

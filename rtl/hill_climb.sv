@@ -24,12 +24,14 @@ module hill_climb #(
     // Constants
     // -----------------------------------------------------------------------
 
-    // The schedule counts 10 ns cycles from go. The trim takes 18 cycles
-    // when every vote ends after two strobes and then ends just as the climb
-    // is due, 250 ns after en and rf_on. A third strobe delays the climb.
+    // The schedule counts 10 ns cycles from go. Both holds follow det from
+    // go and are held once, 100 ns after go, for the whole trim. The trim
+    // then takes 13 cycles when every vote ends after two strobes and ends
+    // just as the climb is due, 250 ns after en and rf_on. A third strobe
+    // delays the climb.
     localparam logic [3:0]           MID_CODE     = 4'd8;
     localparam logic [TRIM_BITS-1:0] MID_TRIM     = 1 << (TRIM_BITS - 1);
-    localparam logic [4:0]           TRIM_START   = 5'd2;
+    localparam logic [4:0]           TRIM_START   = 5'd7;
     localparam logic [4:0]           CLIMB_START  = 5'd21;
     localparam logic [1:0]           TRACK_CYCLES = 2'd3;
     localparam logic [3:0]           MAX_SAMPLES  = 4'd12;
@@ -217,17 +219,20 @@ module hill_climb #(
                 if (go) state_next = WAIT;
             end
 
+            // Both holds follow det through the start-up. A hold that joined
+            // det only for the trim's one cycle would pull det down by a sixth
+            // of its step and be held before det recovered.
             WAIT: begin
+                track_best_next = 1'b1;
+                track_now_next  = 1'b1;
                 if (timer == TRIM_START) begin
-                    state_next      = TRIM_TRACK;
-                    trim_bit_next   = MID_TRIM;
-                    trim_next       = MID_TRIM;
-                    track_best_next = 1'b1;
-                    track_now_next  = 1'b1;
+                    state_next    = TRIM_TRACK;
+                    trim_bit_next = MID_TRIM;
+                    trim_next     = MID_TRIM;
                 end
             end
 
-            // Both holds track det with the bit under test set.
+            // The holds are released with the first bit under test set.
             TRIM_TRACK: begin
                 state_next         = TRIM_STROBE;
                 votes_next         = 2'd0;
@@ -236,7 +241,9 @@ module hill_climb #(
             end
 
             // A better verdict on equal holds means the now side still wins,
-            // so the bit stays set to add width on the best side.
+            // so the bit stays set to add width on the best side. The next
+            // bit is strobed on the same held values, since both holds
+            // carry the one settled det.
             TRIM_STROBE: begin
                 votes_next   = votes_read;
                 strobes_next = strobes_read;
@@ -247,11 +254,11 @@ module hill_climb #(
                     if (last_trim_bit) begin
                         state_next = TRIM_DONE;
                     end else begin
-                        state_next      = TRIM_TRACK;
-                        trim_bit_next   = trim_bit >> 1;
-                        trim_next       = (verdict ? trim : trim & ~trim_bit) | (trim_bit >> 1);
-                        track_best_next = 1'b1;
-                        track_now_next  = 1'b1;
+                        trim_bit_next      = trim_bit >> 1;
+                        trim_next          = (verdict ? trim : trim & ~trim_bit) | (trim_bit >> 1);
+                        votes_next         = 2'd0;
+                        strobes_next       = 2'd0;
+                        strobe_enable_next = 1'b1;
                     end
                 end
             end

@@ -161,6 +161,16 @@ PIN_VOLTAGE, PIN_CURRENT, PIN_PHASE = 0.5, 0.002, 0.3
 EDGE = 30e-12
 SKEW = 20e-12
 
+# Drain swing, choke currents in phase with the voltage across them, the
+# primary current lagging its voltage, and the winding capacitance at the hot
+# end returning power to the drain
+DRAIN_SWING = 1.0
+CHOKE_P, CHOKE_N = 0.0005, 0.001
+PRIMARY_CURRENT, PRIMARY_PHASE = 0.0125, 0.4
+WINDING_RETURN = 0.0004
+PCHOKE = 0.5 * DRAIN_SWING * (CHOKE_P + CHOKE_N)
+PBALUN = 0.5 * 2 * DRAIN_SWING * PRIMARY_CURRENT * math.cos(PRIMARY_PHASE) - 0.5 * DRAIN_SWING * WINDING_RETURN
+
 
 def logic(t, edges, start_high=False):
     """A logic level with edges of EDGE at the given times, toggling from its start."""
@@ -183,6 +193,20 @@ def bit_edges(sequence, bit):
     return edges
 
 
+def network_columns(t):
+    swing = DRAIN_SWING * np.cos(OMEGA * t)
+    return {
+        "v(vdd_pa)": VDD + 0.01 * np.cos(2 * OMEGA * t),
+        "v(xdut.drain_p)": VDD + swing,
+        "v(xdut.drain_n)": VDD - swing,
+        "l.xdut.xchp.xl.l1#branch": 0.012 - CHOKE_P * np.cos(OMEGA * t),
+        "l.xdut.xchn.xl.l1#branch": 0.012 + CHOKE_N * np.cos(OMEGA * t),
+        "l.xdut.xbal.lpri#branch": PRIMARY_CURRENT * np.cos(OMEGA * t - PRIMARY_PHASE),
+        "@c.xdut.xbal.cwps[i]": -WINDING_RETURN * np.cos(OMEGA * t) - 0.0002 * np.sin(OMEGA * t),
+        "@c.xdut.xbal.cwns[i]": 0.0002 * np.sin(OMEGA * t),
+    }
+
+
 def write_cal(folder, sequence, done_edges, stop):
     coarse = np.arange(0, stop - 45 * PERIOD, 50e-12)
     around = [time + np.arange(-100e-12, 200e-12, 5e-12) for time, _ in sequence[1:]]
@@ -199,6 +223,7 @@ def write_cal(folder, sequence, done_edges, stop):
         **{name: -(drawn + 0.3 * drawn * np.cos(2 * OMEGA * t)) for name, drawn in DRAWN.items()},
         "v(rf_in)": PIN_VOLTAGE * np.cos(OMEGA * t),
         "i(vsrc_rf)": -PIN_CURRENT * np.cos(OMEGA * t - PIN_PHASE),
+        **network_columns(t),
     }
     start_code = sequence[0][1]
     for bit in (3, 2, 1, 0):
@@ -224,7 +249,7 @@ def test_post_cal_figures(tmp_path, monkeypatch, capsys):
     status, values, _ = run_post(tmp_path, monkeypatch, capsys)
     assert status == 0
     assert list(values) == ["pout_dbm", "pae_pct", "pdc_mw", "h2_dbc", "steps", "pin_dbm", "final_code",
-                            "pdc_pa_mw", "pdc_drv_mw", "pdc_aux_mw"]
+                            "pdc_pa_mw", "pdc_drv_mw", "pdc_aux_mw", "pswitch_mw", "pchoke_mw", "pnetwork_mw"]
 
     pout = 0.5 * LOAD_AMPLITUDE ** 2 * 50
     pin = 0.5 * PIN_VOLTAGE * PIN_CURRENT * math.cos(PIN_PHASE)
@@ -239,6 +264,57 @@ def test_post_cal_figures(tmp_path, monkeypatch, capsys):
     assert values["steps"] == "3"
     assert values["final_code"] == "9"
 
+    pdc_pa = VDD * DRAWN["i(vsup_pa)"]
+    assert float(values["pchoke_mw"]) == pytest.approx(1e3 * PCHOKE, rel=3e-3)
+    assert float(values["pnetwork_mw"]) == pytest.approx(1e3 * (PBALUN - pout), rel=5e-3)
+    assert float(values["pswitch_mw"]) == pytest.approx(1e3 * (pdc_pa - PCHOKE - PBALUN), rel=3e-3)
+    parts = sum(float(values[name]) for name in ("pswitch_mw", "pchoke_mw", "pnetwork_mw"))
+    assert parts + 1e3 * pout == pytest.approx(float(values["pdc_pa_mw"]), abs=1e-3)
+
+
+def negated(*names):
+    return lambda data: {**data, **{name: -data[name] for name in names}}
+
+
+def swapped(one, other):
+    return lambda data: {**data, one: data[other], other: data[one]}
+
+
+@pytest.mark.parametrize("change, message", [
+    (negated("l.xdut.xchp.xl.l1#branch", "l.xdut.xchn.xl.l1#branch"), "chokes take"),
+    (negated("l.xdut.xbal.lpri#branch"), "less than the output power"),
+    (swapped("v(xdut.drain_p)", "v(xdut.drain_n)"), "chokes take"),
+    (swapped("l.xdut.xbal.lpri#branch", "@c.xdut.xbal.cwps[i]"), "less than the output power"),
+])
+def test_post_cal_breakdown_signs(tmp_path, monkeypatch, capsys, change, message):
+    write_cal(tmp_path, SEARCH, [180e-9], 230e-9)
+    write_wrdata(tmp_path / "cal.dat", change(measure.read_wrdata(tmp_path / "cal.dat")))
+    status, values, error = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
+    assert message in error
+
+
+def test_post_cal_unsaved_capacitor_current(tmp_path, monkeypatch, capsys):
+    write_cal(tmp_path, SEARCH, [180e-9], 230e-9)
+    data = measure.read_wrdata(tmp_path / "cal.dat")
+    data["@c.xdut.xbal.cwps[i]"] = np.full(len(data["time"]), 3.9e-4)
+    write_wrdata(tmp_path / "cal.dat", data)
+    status, values, error = run_post(tmp_path, monkeypatch, capsys)
+    assert status != 0 and not values
+    assert "@c.xdut.xbal.cwps[i] holds one value" in error
+
+
+def test_breakdown_of_each_choke():
+    t = uneven_time(0, 45 * PERIOD, PERIOD / 50)
+    data = {"time": t, "i(vsup_pa)": np.full(len(t), -0.025), **network_columns(t)}
+    base = post_cal.breakdown(data, VDD, 0.01)
+    data["l.xdut.xchn.xl.l1#branch"] = 0.012 + 2 * CHOKE_N * np.cos(OMEGA * t)
+    doubled = post_cal.breakdown(data, VDD, 0.01)
+    assert base[1] == pytest.approx(PCHOKE, rel=3e-3)
+    assert doubled[1] - base[1] == pytest.approx(0.5 * DRAIN_SWING * CHOKE_N, rel=3e-3)
+    assert doubled[0] == pytest.approx(base[0] - 0.5 * DRAIN_SWING * CHOKE_N, rel=3e-3)
+    assert doubled[2] == pytest.approx(base[2], rel=1e-6)
+
 
 def test_post_cal_counts_from_first_mid_scale(tmp_path, monkeypatch, capsys):
     sequence = [(0, 0), (20e-9, 8), (80e-9, 7), (140e-9, 6)]
@@ -249,8 +325,30 @@ def test_post_cal_counts_from_first_mid_scale(tmp_path, monkeypatch, capsys):
 
 
 STAND_IN = """cal stand-in with known powers
+.subckt stand_in_inductor a b
+l1          a        m  1n
+r1          m        b  100
+.ends stand_in_inductor
+.subckt stand_in_choke vdd drain
+xl          vdd      drain  stand_in_inductor
+.ends stand_in_choke
+.subckt stand_in_balun drain_p drain_n
+lpri        drain_p  pm  1n
+rpri        pm       drain_n  150
+cwps        drain_p  sec  40f
+rsec        sec      0  1k
+cwns        drain_n  0  40f
+.ends stand_in_balun
+.subckt stand_in_network vdd_pa
+vdrain_p    drain_p  0  sin(1.2 1 2.44g)
+vdrain_n    drain_n  0  sin(1.2 -1 2.44g)
+xchp        vdd_pa   drain_p  stand_in_choke
+xchn        vdd_pa   drain_n  stand_in_choke
+xbal        drain_p  drain_n  stand_in_balun
+.ends stand_in_network
 vsup_pa     vdd_pa   0  1.2
 rpa         vdd_pa   0  60
+xdut        vdd_pa   stand_in_network
 vsup_drv    vdd_drv  0  1.2
 rdrv        vdd_drv  0  600
 vsup_aux    vdd_aux  0  1.2
@@ -268,15 +366,24 @@ vcode0      code0    0  pwl(0 0 20n 0 20.03n 1.2 30n 1.2 30.03n 0 40n 0 40.03n 1
 vdone       done     0  pwl(0 0 40n 0 40.03n 1.2)
 .control
 set num_threads=1
+save all @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
 tran 5p 80n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata cal.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
++ v(vdd_pa) v(xdut.drain_p) v(xdut.drain_n)
++ l.xdut.xchp.xl.l1#branch l.xdut.xchn.xl.l1#branch l.xdut.xbal.lpri#branch
++ @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
 .endc
 .end
 """
+
+# Mean power into a resistance in series with 1 nH, driven by 1 V at f0
+CHOKE_W = 0.5 * 1.0 ** 2 * 100 / (100 ** 2 + (OMEGA * 1e-9) ** 2)
+PRIMARY_W = 0.5 * 2.0 ** 2 * 150 / (150 ** 2 + (OMEGA * 1e-9) ** 2)
+WINDING_W = 0.5 * 1.0 ** 2 * 1e3 / (1e3 ** 2 + (1 / (OMEGA * 40e-15)) ** 2)
 
 
 def test_post_cal_on_ngspice_record(tmp_path, monkeypatch, capsys):
@@ -289,6 +396,9 @@ def test_post_cal_on_ngspice_record(tmp_path, monkeypatch, capsys):
     assert float(values["pdc_mw"]) == pytest.approx(27.6, rel=1e-3)
     assert float(values["pae_pct"]) == pytest.approx(100 * 7.5 / 27.6, abs=0.05)
     assert (values["steps"], values["final_code"]) == ("3", "9")
+    assert float(values["pchoke_mw"]) == pytest.approx(1e3 * 2 * CHOKE_W, rel=3e-3)
+    assert float(values["pnetwork_mw"]) == pytest.approx(1e3 * (PRIMARY_W + WINDING_W - 0.01), rel=1e-2)
+    assert float(values["pswitch_mw"]) == pytest.approx(24 - 1e3 * (2 * CHOKE_W + PRIMARY_W + WINDING_W), rel=1e-2)
 
 
 def test_post_cal_as_module(tmp_path):
@@ -313,14 +423,19 @@ def test_post_cal_unsettled(tmp_path, monkeypatch, capsys, done_edges, stop, mes
     assert message in error
 
 
-def test_post_cal_missing_column(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("name, damaged", [
+    ("i(vsup_drv)", "i(vsup_dr) "),
+    ("l.xdut.xbal.lpri#branch", "l.xdut.xbal.lpr#branch "),
+    ("v(xdut.drain_n)", "v(xdut.drainn) "),
+])
+def test_post_cal_missing_column(tmp_path, monkeypatch, capsys, name, damaged):
     write_cal(tmp_path, SEARCH, [180e-9], 230e-9)
     lines = (tmp_path / "cal.dat").read_text().splitlines()
-    lines[0] = lines[0].replace("i(vsup_drv)", "i(vsup_dr) ")
+    lines[0] = lines[0].replace(name, damaged)
     (tmp_path / "cal.dat").write_text("\n".join(lines) + "\n")
     status, values, error = run_post(tmp_path, monkeypatch, capsys)
     assert status != 0 and not values
-    assert "no column i(vsup_drv)" in error
+    assert f"no column {name}" in error
 
 
 def test_post_cal_missing_file(tmp_path, monkeypatch, capsys):

@@ -2,6 +2,7 @@
 # test_stress.py   device enumeration and peak ratio of the stress check
 # ---------------------------------------------------------------------------
 
+import csv
 from pathlib import Path
 
 import pytest
@@ -133,3 +134,121 @@ def test_missing_or_garbled_peak():
         stress.peaks("peak_1 = 1.0e+00\npeak_2 = nan?\n", found)
     with pytest.raises(StressError, match="not a number"):
         stress.peaks("peak_1 = nan\npeak_2 = 1.0e+00\n", found)
+
+
+# ---------------------------------------------------------------------------
+# Several decks
+# ---------------------------------------------------------------------------
+
+CAP_A = Device("xc_a", "cap_cmim", {"plus": "n1", "minus": "0"})
+CAP_B = Device("xc_b", "cap_cmim", {"plus": "n1", "minus": "n2"})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_merged_keeps_each_pairs_worst_deck(swap):
+    runs = [("search.sp", [CAP_A, CAP_B], {("0", "n1"): 6.0, ("n1", "n2"): 2.0}),
+            ("stop.sp", [CAP_A, CAP_B], {("0", "n1"): 4.5, ("n1", "n2"): 3.0})]
+    rows = stress.merged(runs[::-1] if swap else runs)
+    found = {row[1].path: (row[0], row[3], row[5]) for row in rows}
+    assert found == {"xc_a": (pytest.approx(0.4), 6.0, "search.sp"), "xc_b": (pytest.approx(0.2), 3.0, "stop.sp")}
+
+
+def test_merged_device_in_one_deck_only():
+    rows = stress.merged([("search.sp", [CAP_A], {("0", "n1"): 3.0}),
+                          ("stop.sp", [CAP_A, CAP_B], {("0", "n1"): 1.5, ("n1", "n2"): 4.5})])
+    assert sorted((row[1].path, row[3], row[5]) for row in rows) == [("xc_a", 3.0, "search.sp"),
+                                                                       ("xc_b", 4.5, "stop.sp")]
+
+
+def test_merged_device_without_peak_fails():
+    with pytest.raises(StressError, match="xc_b has no peak across n1 and n2"):
+        stress.merged([("search.sp", [CAP_A, CAP_B], {("0", "n1"): 3.0, ("n1", "n2"): 1.0}),
+                       ("stop.sp", [CAP_A, CAP_B], {("0", "n1"): 3.0})])
+
+
+def test_merged_cell_differs_between_decks():
+    other = Device("xc_a", "sg13_lv_nmos", {"d": "n1", "g": "n1", "s": "0", "b": "0"})
+    with pytest.raises(StressError, match="xc_a is a cap_cmim in search.sp and a sg13_lv_nmos in stop.sp"):
+        stress.merged([("search.sp", [CAP_A], {("0", "n1"): 3.0}), ("stop.sp", [other], {("0", "n1"): 3.0})])
+
+
+def test_merged_nothing_rated():
+    with pytest.raises(StressError, match="no rated kit device"):
+        stress.merged([("search.sp", [], {}), ("stop.sp", [], {})])
+
+
+# Stand-in capacitors, so that the whole command runs without the kit
+STAND_IN_CELLS = """* stand-in cells of the several-deck test
+.subckt cap_cmim plus minus w=1u l=1u
+c1 plus minus 1f
+.ends cap_cmim
+.subckt tiny_caps drive half
+xc1 drive 0 cap_cmim
+xc2 drive half cap_cmim
+.ends tiny_caps
+"""
+
+
+def stand_in_deck(title, amplitude, lower):
+    return "\n".join([title, "xdut drive half tiny_caps", f"vdrive drive 0 sin(0 {amplitude} 1g)",
+                      "rupper drive half 1k", f"rlower half 0 {lower}", ".control", "tran 5p 2n", ".endc", ".end", ""])
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* stand-in corner\n.param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(STAND_IN_CELLS)
+    # xc1 peaks at 6 V in search.sp, xc2 at 0.9 * 4 = 3.6 V in stop.sp
+    (tmp_path / "search.sp").write_text(stand_in_deck("search stand-in", 6.0, "1k"))
+    (tmp_path / "stop.sp").write_text(stand_in_deck("stop stand-in", 4.0, "111.1"))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    (tmp_path / "run").mkdir()
+    return tmp_path
+
+
+@pytest.mark.parametrize("decks", [["search.sp", "stop.sp"], ["stop.sp", "search.sp"]])
+def test_command_over_two_decks(stand_in, capsys, decks):
+    assert stress.main(decks) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "rating_ratio = 0.4000"
+    assert printed[1] == "rated_devices = 2"
+    assert printed[2].startswith("worst is xdut.xc1 (cap_cmim)") and printed[2].endswith("in search.sp")
+    assert any(line.startswith("worst of stop.sp is xdut.xc1") and "ratio 0.2667" in line for line in printed)
+
+    with open(stand_in / "run" / "stress.csv", newline="") as file:
+        rows = list(csv.DictReader(file))
+    assert [(row["device"], row["pair"], row["ratio"], row["deck"]) for row in rows] == [
+        ("xdut.xc1", "v(plus,minus)", "0.4000", "search.sp"), ("xdut.xc2", "v(plus,minus)", "0.2400", "stop.sp")]
+    assert (stand_in / "run" / "search" / "run.log").is_file()
+    assert (stand_in / "run" / "stop" / "run.log").is_file()
+
+
+def test_command_fails_on_one_bad_deck(stand_in, capsys):
+    text = (stand_in / "stop.sp").read_text().replace("rlower", "x9 a 0 nowhere\nrlower")
+    (stand_in / "stop.sp").write_text(text)
+    assert stress.main(["search.sp", "stop.sp"]) == 1
+    error = capsys.readouterr().err
+    assert "stress failed" in error and "nowhere" in error
+    assert not (stand_in / "run" / "stress.csv").exists()
+
+
+def test_command_fails_when_ngspice_fails(stand_in, capsys):
+    text = (stand_in / "stop.sp").read_text().replace("tran 5p 2n", "tran 5p 2n\nprint v(nowhere)")
+    (stand_in / "stop.sp").write_text(text)
+    assert stress.main(["search.sp", "stop.sp"]) == 1
+    error = capsys.readouterr().err
+    assert "ngspice failed" in error and "run/stop/run.log" in error and "run/search" not in error
+    assert not (stand_in / "run" / "stress.csv").exists()
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([], "usage"),
+    (["search.sp", "missing.sp"], "missing.sp does not exist"),
+    (["search.sp", "search.sp"], "share a name"),
+])
+def test_command_arguments(stand_in, capsys, arguments, message):
+    assert stress.main(arguments) == 1
+    assert message in capsys.readouterr().err

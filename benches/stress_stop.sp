@@ -1,0 +1,60 @@
+stress_stop: settled amplifier at code 8, RF input stopping and restarting, en falling
+* ---------------------------------------------------------------------------
+* stress_stop.sp   stop events from a settled state at a held code
+* ---------------------------------------------------------------------------
+
+.include cells/lastune.spice
+.param per=409.836p code=8
+* reltol 1e-3 and an 8 ps step, as in the cal deck. A sine of f0 read at
+* 8 ps steps peaks at most 0.2 % low.
+.option method=gear reltol=1e-3
+
+.include benches/supply.inc
+.include benches/fixed_code.inc
+
+* ---------------------------------------------------------------------------
+* Event times
+* ---------------------------------------------------------------------------
+* en rises once the supplies are up, with the RF input already running. The
+* input stops 150 ns later, halfway through a high half, so that its last
+* pulse is cut short. It restarts 30 ns later, and en falls 30 ns after that.
+.param t_en=10n
+.param t_stop={391*per + per/4}
+.param t_restart={t_stop + 30n}
+.param t_off={t_restart + 30n}
+
+* ---------------------------------------------------------------------------
+* RF and enable, switched through 30 ps edges and 50 ohm
+* ---------------------------------------------------------------------------
+vrf_raw   rf_raw  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
+vrf_ctl   rf_set  0      pwl(0 1 {t_stop} 1 {t_stop+1p} 0 {t_restart} 0 {t_restart+1p} 1)
+rrf_ctl   rf_set  rf_ctl 1k
+crf_ctl   rf_ctl  0      30f
+brf       rf_src  0      v = v(rf_raw)*v(rf_ctl)
+rsrc_rf   rf_src  rf_in  50
+ven_ctl   en_set  0      pwl(0 0 {t_en} 0 {t_en+1p} 1 {t_off} 1 {t_off+1p} 0)
+ren_ctl   en_set  en_ctl 1k
+cen_ctl   en_ctl  0      30f
+ben       en_src  0      v = {vdd}*v(en_ctl)
+ren       en_src  en     50
+
+* ---------------------------------------------------------------------------
+* Amplifier and load
+* ---------------------------------------------------------------------------
+xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
++ clk_d rst_n_d en_d rf_on_d better_d
++ code3_d code2_d code1_d code0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ track_best_d track_now_d strobe_d done_d done code3 code2 code1 code0 lastune
+vsense_load rf_out load 0
+rload     load    0      50
+cdone     done    0      20f
+
+* ---------------------------------------------------------------------------
+* Run
+* ---------------------------------------------------------------------------
+* The run ends 40 ns after en falls.
+.control
+set num_threads=1
+tran 8p 261n
+.endc
+.end
