@@ -5,18 +5,19 @@ cal: whole amplifier from power-up, start-up search in d_cosim
 
 .include cells/lastune.spice
 .param per=409.836p
-* reltol 1e-3, trtol 7 kept with the logic's bridges and an 8 ps step move
-* Pout by under 0.01 dB against 1e-4, trtol 1 and 4 ps, and run about 2.2
-* times faster (doc/sizing.rst, section 4)
-.option method=gear reltol=1e-3 xtrtol=7
+* reltol 1e-3, abstol 10 nA, vntol 0.1 mV, trtol 7 kept with the logic's
+* bridges and an 8 ps step behind the edge-free drive of rf.inc move Pout by
+* under 0.01 dB and det by under 1 mV against a 1 ps step (doc/sizing.rst,
+* section 4)
+.option method=gear reltol=1e-3 abstol=1e-8 vntol=1e-4 xtrtol=7
 
 .include benches/supply.inc
 
 * ---------------------------------------------------------------------------
 * RF and enable through 50 ohm
 * ---------------------------------------------------------------------------
-vsrc_rf   rf_src  0      pulse(0 {vdd} 10n 30p 30p {per/2-30p} {per})
-rsrc_rf   rf_src  rf_in  50
+.param rf_start=10n rf_stop=1
+.include benches/rf.inc
 ven       en_src  0      pwl(0 0 30n 0 30.03n {vdd})
 ren       en_src  en     50
 
@@ -39,8 +40,8 @@ cdone     done    0      20f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* The run stops 60 ns after done rises, which leaves the 20 ns of settling
-* and the 40-period window that the post needs. A search that never
+* The run stops 40 ns after done rises, which leaves the 20 ns of settling
+* and the 40-period window (16.4 ns) that the post needs. A search that never
 * finishes runs to 1.3 us, and the post then fails.
 .control
 set num_threads=1
@@ -57,11 +58,11 @@ tran 8p 1300n
 let done_at=time[length(time)-1]
 let done_ns=done_at*1e9
 print done_ns
-let run_end=done_at+60n
+let run_end=done_at+40n
 delete all
 stop when time > $&run_end
 resume
-let start=run_end-30n
+let start=run_end-16n
 meas tran bias_v avg v(xdut.xcore.xhp.bias) from=$&start to=$&run_end
 meas tran det_v avg v(xdut.det) from=$&start to=$&run_end
 wrdata cal.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)

@@ -10,7 +10,9 @@
 .param bit5 = {floor(trim/32)}                bit4 = {floor(trim/16)-2*floor(trim/32)}
 .param bit3 = {floor(trim/8)-2*floor(trim/16)} bit2 = {floor(trim/4)-2*floor(trim/8)}
 .param bit1 = {floor(trim/2)-2*floor(trim/4)}  bit0 = {trim-2*floor(trim/2)}
-.option reltol=1e-4
+* trap integration decides every bisection step as gear does and runs a
+* third faster (doc/sizing.rst, section 4)
+.option method=trap reltol=1e-4
 
 .subckt logic_buffer in out vdd vss
 XMp1  mid in  vdd vdd sg13_lv_pmos w=1u   l=0.13u

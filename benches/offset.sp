@@ -12,11 +12,12 @@ save v(better) v(vdd) v(best)
 * Untrimmed offset, bisection on the step between the two samples
 * A decision left between the rails, or a result at either end of the range, prints no figure.
 * The window holds the trim's fixed part (about -5 mV at tt) and four sigma
-* of mismatch on either side, and 8 steps resolve 0.3 mV.
+* of mismatch on either side, and 7 steps resolve 0.6 mV, which adds
+* under 1 % to a sigma of 3 mV.
 set low     = -0.04
 set high    =  0.04
 set resolved = 1
-repeat 8
+repeat 7
   let middle = ($low + $high)/2
   set middle = "$&middle"
   alterparam delta = $middle

@@ -5,9 +5,10 @@ stab: drive removed into a 3:1 load, ringing after the switches turn off
 
 .include cells/lastune.spice
 .param per=409.836p code=8 vswr_phase=0
-* reltol 1e-3 and an 8 ps step move Pout by under 0.01 dB against 1e-4 and
-* 4 ps (doc/sizing.rst, section 4)
-.option method=gear reltol=1e-3
+* reltol 1e-3, abstol 10 nA, vntol 0.1 mV and an 8 ps step behind the
+* edge-free drive of rf.inc move Pout by under 0.01 dB and det by under
+* 1 mV against a 1 ps step (doc/sizing.rst, section 4)
+.option method=gear reltol=1e-3 abstol=1e-8 vntol=1e-4
 
 .include benches/supply.inc
 .include benches/fixed_code.inc
@@ -28,10 +29,10 @@ cload     lc      0      {xl < 0 ? -1/(w0*xl) : 1}
 rdc       la      0      1meg
 
 * ---------------------------------------------------------------------------
-* RF stops just after an edge, en stays high
+* RF stops at its low level, en stays high
 * ---------------------------------------------------------------------------
-vsrc_rf   rf_src  0      pulse(0 {vdd} 10n 30p 30p {per/2-30p} {per} 400)
-rsrc_rf   rf_src  rf_in  50
+.param rf_start=10n rf_stop={10n+250*per}
+.include benches/rf.inc
 ven       en_src  0      pwl(0 0 5n 0 5.03n {vdd})
 ren       en_src  en     50
 
@@ -43,17 +44,20 @@ xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* The input stops after 400 periods (173.9 ns). The early window holds the
-* turn-off transient, the late one what is left 30 ns later.
+* The input stops after 250 periods (112.5 ns). The start-up has settled by
+* then at tt and fast (startup bench), not yet fully at slow and slow_cold,
+* and the ringing is set by the off switches and the network. The early
+* window holds the turn-off transient, the late one what is left 30 ns
+* later.
 .control
 set num_threads=1
 save v(xdut.drain_p) v(xdut.drain_n) v(xdut.gate_p) v(xdut.gate_n)
-tran 8p 230n
+tran 8p 170n
 let vdiff=v(xdut.drain_p)-v(xdut.drain_n)
-meas tran early_pp pp vdiff from=174n to=184n
-meas tran late_pp pp vdiff from=214n to=224n
-meas tran gate_p_end max v(xdut.gate_p) from=214n to=224n
-meas tran gate_n_end max v(xdut.gate_n) from=214n to=224n
+meas tran early_pp pp vdiff from=113n to=123n
+meas tran late_pp pp vdiff from=153n to=163n
+meas tran gate_p_end max v(xdut.gate_p) from=153n to=163n
+meas tran gate_n_end max v(xdut.gate_n) from=153n to=163n
 let ring_ratio=late_pp/early_pp
 print ring_ratio
 .endc

@@ -5,15 +5,16 @@ startup: supply ramp with the drive on, bias and output settling
 
 .include cells/lastune.spice
 .param per=409.836p code=8
-* reltol 1e-3 and an 8 ps step move Pout by under 0.01 dB against 1e-4 and
-* 4 ps (doc/sizing.rst, section 4)
-.option method=gear reltol=1e-3
+* reltol 1e-3, abstol 10 nA, vntol 0.1 mV and an 8 ps step behind the
+* edge-free drive of rf.inc move Pout by under 0.01 dB and det by under
+* 1 mV against a 1 ps step (doc/sizing.rst, section 4)
+.option method=gear reltol=1e-3 abstol=1e-8 vntol=1e-4
 
 .include benches/supply.inc
 .include benches/fixed_code.inc
 
-vsrc_rf   rf_src  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
-rsrc_rf   rf_src  rf_in  50
+.param rf_start=0 rf_stop=1
+.include benches/rf.inc
 ven       en_src  0      pwl(0 0 5n {vdd})
 ren       en_src  en     50
 
@@ -28,20 +29,21 @@ rload     load    0      50
 * Run
 * ---------------------------------------------------------------------------
 * Settled means the gate within 2 % and the output swing within 0.2 dB of
-* their values at 300 ns. The swing is taken in 5 ns windows.
+* their values at 250 ns, 100 ns after the
+* slowest corner settles. The swing is taken in 5 ns windows.
 .control
 set num_threads=1
 save v(xdut.xcore.xhp.bias) v(rf_out)
-tran 8p 320n
-meas tran bias_end avg v(xdut.xcore.xhp.bias) from=295n to=300n
-meas tran out_end pp v(rf_out) from=295n to=300n
+tran 8p 255n
+meas tran bias_end avg v(xdut.xcore.xhp.bias) from=245n to=250n
+meas tran out_end pp v(rf_out) from=245n to=250n
 let bias_lo=bias_end*0.98
 let bias_hi=bias_end*1.02
 let out_lo=out_end*0.9772
 let out_hi=out_end*1.0233
 let settle=0
 let t=0
-while t lt 295e-9
+while t lt 245e-9
   let t1=t+5e-9
   meas tran swing pp v(rf_out) from=$&t to=$&t1
   meas tran level avg v(xdut.xcore.xhp.bias) from=$&t to=$&t1

@@ -5,16 +5,16 @@ stress: power-up, search in d_cosim and the settled code
 
 .include cells/lastune.spice
 .param per=409.836p
-* reltol 1e-3, trtol 7 kept with the logic's bridges and an 8 ps step, as in
-* the cal deck. A sine of f0 read at 8 ps steps peaks at most 0.2 % low.
-.option method=gear reltol=1e-3 xtrtol=7
+* Tolerances and step as in the cal deck. A sine of f0 read at 8 ps steps
+* peaks at most 0.2 % low.
+.option method=gear reltol=1e-3 abstol=1e-8 vntol=1e-4 xtrtol=7
 
 .include benches/supply.inc
 
 * ---------------------------------------------------------------------------
 * RF and enable, switched by the run through 30 ps edges and 50 ohm
 * ---------------------------------------------------------------------------
-vrf_raw   rf_raw  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
+brf_raw   rf_raw  0      v = {vdd/2*(1+tanh(6*sin(6.283185307*time/per-1.570796327)))}
 vrf_ctl   rf_set  0      0
 rrf_ctl   rf_set  rf_ctl 1k
 crf_ctl   rf_ctl  0      30f
@@ -42,18 +42,19 @@ cdone     done    0      20f
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* en rises at 30 ns, before the RF input starts at 60 ns. The run ends
-* 30 ns after done, on the settled code. The stop events run in
-* stress_stop.sp from a settled state.
+* The RF input starts at 10 ns and en rises at 30 ns, as in the cal deck,
+* so the search takes the cal's path at fast. The run ends 30 ns after
+* done, on the settled code. The stop events, with the RF input restarting
+* while en is high, run in stress_stop.sp from a settled state.
 .control
 set num_threads=1
-stop when time > 30n
+stop when time > 10n
 tran 8p 1500n
-alter ven_ctl dc=1
-delete all
-stop when time > 60n
-resume
 alter vrf_ctl dc=1
+delete all
+stop when time > 30n
+resume
+alter ven_ctl dc=1
 delete all
 stop when v(done) > 0.6
 resume

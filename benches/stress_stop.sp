@@ -5,9 +5,9 @@ stress_stop: settled amplifier at code 8, RF input stopping and restarting, en f
 
 .include cells/lastune.spice
 .param per=409.836p code=8
-* reltol 1e-3 and an 8 ps step, as in the cal deck. A sine of f0 read at
-* 8 ps steps peaks at most 0.2 % low.
-.option method=gear reltol=1e-3
+* Tolerances and step as in the cal deck. A sine of f0 read at 8 ps steps
+* peaks at most 0.2 % low.
+.option method=gear reltol=1e-3 abstol=1e-8 vntol=1e-4
 
 .include benches/supply.inc
 .include benches/fixed_code.inc
@@ -19,14 +19,15 @@ stress_stop: settled amplifier at code 8, RF input stopping and restarting, en f
 * input stops 150 ns later, halfway through a high half, so that its last
 * pulse is cut short. It restarts 30 ns later, and en falls 30 ns after that.
 .param t_en=10n
-.param t_stop={391*per + per/4}
+.param t_stop={391*per + per/2}
 .param t_restart={t_stop + 30n}
 .param t_off={t_restart + 30n}
 
 * ---------------------------------------------------------------------------
 * RF and enable, switched through 30 ps edges and 50 ohm
+* The raw wave is the one of benches/rf.inc, whose high half is centred at per/2.
 * ---------------------------------------------------------------------------
-vrf_raw   rf_raw  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
+brf_raw   rf_raw  0      v = {vdd/2*(1+tanh(6*sin(6.283185307*time/per-1.570796327)))}
 vrf_ctl   rf_set  0      pwl(0 1 {t_stop} 1 {t_stop+1p} 0 {t_restart} 0 {t_restart+1p} 1)
 rrf_ctl   rf_set  rf_ctl 1k
 crf_ctl   rf_ctl  0      30f

@@ -5,9 +5,10 @@ sweep: amplifier at a held bank code, waveforms for the code sweep
 
 .include cells/lastune.spice
 .param per=409.836p code=8
-* reltol 1e-3 and an 8 ps step move Pout by under 0.01 dB against 1e-4 and
-* 4 ps (doc/sizing.rst, section 4)
-.option method=gear reltol=1e-3
+* reltol 1e-3, abstol 10 nA, vntol 0.1 mV and an 8 ps step behind the
+* edge-free drive of rf.inc move Pout by under 0.01 dB and det by under
+* 1 mV against a 1 ps step (doc/sizing.rst, section 4)
+.option method=gear reltol=1e-3 abstol=1e-8 vntol=1e-4
 
 .include benches/supply.inc
 .include benches/fixed_code.inc
@@ -15,8 +16,8 @@ sweep: amplifier at a held bank code, waveforms for the code sweep
 * ---------------------------------------------------------------------------
 * RF and enable through 50 ohm
 * ---------------------------------------------------------------------------
-vsrc_rf   rf_src  0      pulse(0 {vdd} 0 30p 30p {per/2-30p} {per})
-rsrc_rf   rf_src  rf_in  50
+.param rf_start=0 rf_stop=1
+.include benches/rf.inc
 ven       en_src  0      pwl(0 0 5n {vdd})
 ren       en_src  en     50
 

@@ -44,6 +44,22 @@ XDCPB vdd_pa vss         cap_cmim w=75u l=75u
 XDCD  vdd_drv vss        cap_cmim w=75u l=75u                ; 8.4 pF against 40 mA edges of the final stage
 XDCA  vdd_aux vss        cap_cmim w=40u l=40u                ; 2.4 pF
 
+* Rail damping
+* Each rail rings with its 1 nH of package at a Q near 40 to 100, which took
+* vdd_aux to 1.52 V at fast when the RF input restarted. A decap behind a
+* resistor near the rail's own impedance holds its peak impedance to 9 to
+* 17 ohm (doc/sizing.rst, section 6).
+XDPA1 vdd_pa dpa         cap_cmim w=75u l=75u                ; 33.6 pF in four
+XDPA2 vdd_pa dpa         cap_cmim w=75u l=75u
+XDPA3 vdd_pa dpa         cap_cmim w=75u l=75u
+XDPA4 vdd_pa dpa         cap_cmim w=75u l=75u
+XRDPA dpa vss vss        rsil w=20u l=13u                    ; 5 ohm
+XDDR1 vdd_drv ddr        cap_cmim w=75u l=75u                ; 16.8 pF in two
+XDDR2 vdd_drv ddr        cap_cmim w=75u l=75u
+XRDDR ddr vss vss        rsil w=10u l=11u                    ; 8.6 ohm
+XDAX  vdd_aux dax        cap_cmim w=75u l=75u                ; 8.4 pF
+XRDAX dax vss vss        rsil w=10u l=17u                    ; 12.8 ohm
+
 * ---------------------------------------------------------------------------
 * Wiring, estimate
 * ---------------------------------------------------------------------------

@@ -69,29 +69,16 @@ XMpren4   srcn4 strobe vdd   vdd sg13_lv_pmos w=1.2u  l=0.13u
 XMpren5   srcn5 strobe vdd   vdd sg13_lv_pmos w=2.4u  l=0.13u
 
 * Fixed units on inp
-XMtrimp0  left  inp    srcp0 vss sg13_lv_nmos w=0.25u l=0.67u ng=1
-XMtrimp1  left  inp    srcp1 vss sg13_lv_nmos w=0.5u  l=0.67u ng=2
-XMtrimp2  left  inp    srcp2 vss sg13_lv_nmos w=1u    l=0.67u ng=4
-XMtrimp3  left  inp    srcp3 vss sg13_lv_nmos w=2u    l=0.67u ng=8
-XMtrimp4  left  inp    srcp4 vss sg13_lv_nmos w=4u    l=0.67u ng=16
-XMtrimp5  left  inp    srcp5 vss sg13_lv_nmos w=8u    l=0.67u ng=32
-XMtwinp0  vdd   inn    srcp0 vss sg13_lv_nmos w=0.25u l=0.67u ng=1
-XMtwinp1  vdd   inn    srcp1 vss sg13_lv_nmos w=0.5u  l=0.67u ng=2
-XMtwinp2  vdd   inn    srcp2 vss sg13_lv_nmos w=1u    l=0.67u ng=4
-XMtwinp3  vdd   inn    srcp3 vss sg13_lv_nmos w=2u    l=0.67u ng=8
-XMtwinp4  vdd   inn    srcp4 vss sg13_lv_nmos w=4u    l=0.67u ng=16
+* The 31 units that are never switched on are drawn as one device of 31
+* fingers with one off switch and one precharge device, since they only
+* match the drain load of the switched side.
+XMtrimpf  left  inp    srcpf vss sg13_lv_nmos w=7.75u l=0.67u ng=31     $ units 0 to 4, never on
+XMtwinpf  vdd   inn    srcpf vss sg13_lv_nmos w=7.75u l=0.67u ng=31
+XMswpf    srcpf vss    tail  vss sg13_lv_nmos w=15.5u l=0.13u ng=31
+XMprepf   srcpf strobe vdd   vdd sg13_lv_pmos w=2.7u  l=0.13u
+XMtrimp5  left  inp    srcp5 vss sg13_lv_nmos w=8u    l=0.67u ng=32     $ the fixed 32
 XMtwinp5  vdd   inn    srcp5 vss sg13_lv_nmos w=8u    l=0.67u ng=32
-XMswp0    srcp0 vss    tail  vss sg13_lv_nmos w=0.5u  l=0.13u ng=1
-XMswp1    srcp1 vss    tail  vss sg13_lv_nmos w=1u    l=0.13u ng=2
-XMswp2    srcp2 vss    tail  vss sg13_lv_nmos w=2u    l=0.13u ng=4
-XMswp3    srcp3 vss    tail  vss sg13_lv_nmos w=4u    l=0.13u ng=8
-XMswp4    srcp4 vss    tail  vss sg13_lv_nmos w=8u    l=0.13u ng=16
 XMswp5    srcp5 vdd    tail  vss sg13_lv_nmos w=16u   l=0.13u ng=32
-XMprep0   srcp0 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMprep1   srcp1 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMprep2   srcp2 strobe vdd   vdd sg13_lv_pmos w=0.3u  l=0.13u
-XMprep3   srcp3 strobe vdd   vdd sg13_lv_pmos w=0.6u  l=0.13u
-XMprep4   srcp4 strobe vdd   vdd sg13_lv_pmos w=1.2u  l=0.13u
 XMprep5   srcp5 strobe vdd   vdd sg13_lv_pmos w=2.4u  l=0.13u
 
 * ---------------------------------------------------------------------------

@@ -262,8 +262,8 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Serious
      - Transformer balun, bank without divider, fixed drain capacitance cut
        to 0.1 pF.
-     - cal (search in d_cosim): PAE 23.5 % at tt (first circuit
-       17.5 %), +7.99 dBm at slow (first circuit +3.65 dBm). The
+     - cal (search in d_cosim): PAE 23.2 % at tt (first circuit
+       17.5 %), +8.02 dBm at slow (first circuit +3.65 dBm). The
        code sweep puts the drain at 1.1 V to 1.9 V at switch turn-on at
        every code and corner, and the stack bench shows why: at code 8 the
        core presents 1.6 pF to 1.8 pF and 6.4 mS to 7.1 mS a drain at f0,
@@ -301,8 +301,12 @@ switches or drive are named as such and described in doc/sizing.rst.
      - Three-diode lv clamp on the gate.
      - stress bench at fast, split into a search run and a stop-event run
        at code 8: 0.9906 of the rating on the bank MSB's code inverter in
-       the stop run and 0.9901 on a comparator trim switch in the search
-       run (first circuit 1.11). Met with under 1 % of margin.
+       the stop run, from the rails ringing through the package. With the
+       rails damped (doc/sizing.rst, section 6) the stop run reads 0.9224
+       on the gate pump, and the search run 0.9946 on the comparator's
+       MSB trim switch, whose gate line is kicked above vdd_aux through
+       the switch at the strobe (first circuit 1.11). Met with under 1 %
+       of margin (signoff/pending, trim_kick).
    * - 21
      - The capacitance, span and on-resistance rows did not close together.
      - Serious
@@ -324,12 +328,16 @@ switches or drive are named as such and described in doc/sizing.rst.
      - 4 ps maximum step (doc/sizing.rst, section 4), reltol 1e-3 in the
        whole-amplifier benches, trim inside the settling wait.
      - ngspice cut trtol to 1 beside the logic's bridges. With trtol 7 kept
-       and an 8 ps step, cal runs 2.2 times faster for 0.003 dB of Pout
-       (doc/sizing.rst, section 4). The stress bench is split into a search
-       run and a stop-event run from a settled state, run side by side.
-       Each cal still runs 11 or 12 search steps to 952 ns to 972 ns, over
-       its 15 CPU minutes, and the sign-off's CPU time is over budget
-       (README). Open.
+       and an 8 ps step, cal runs 2.2 times faster for 0.003 dB of Pout.
+       A drive without breakpoints and looser absolute tolerances then cut
+       the Newton iterations by 21 % for 0.004 dB against a 1 ps step, and
+       16 ps steps saved nothing (doc/sizing.rst, section 4). The stress
+       bench is split into a search run and a stop-event run from a settled
+       state, run side by side. The stability and start-up runs were
+       shortened and the offset bisection runs with trap in 7 steps. Each
+       cal still runs 9 to 11 search steps to 782 ns to 942 ns, 18 to 30
+       CPU minutes a corner on a full machine, and the sign-off's CPU time
+       is over budget (README). Open.
    * - 24
      - The start-up doubler was added on a mistuned network.
      - Minor
@@ -383,7 +391,7 @@ switches or drive are named as such and described in doc/sizing.rst.
        -39.9 mV to +23.9 mV at tt, -23.1 mV to +14.6 mV at slow_cold and
        -46.9 mV to +28.9 mV at fast, covering three sigma on both sides at
        every corner, with a unit of 0.6 mV to 1.2 mV. offset bench at tt:
-       untrimmed sigma 3.17 mV over 30 samples, mean -5.1 mV (the trim's
+       untrimmed sigma 2.96 mV over 30 samples, mean -5.9 mV (the trim's
        fixed part). The trim, run on two mismatch samples, left -0.9 mV and
        -0.7 mV, so the residual has a fixed part of about one unit; its
        30-sample run was not made. Range met, residual open.

@@ -339,3 +339,25 @@ fix that went in. The runs are schematic runs at the corner named.
    A capacitor current read as an @ vector that was not saved before the
    run came out as one constant value and gave a wrong network power. The
    cal deck saves it, and post_cal fails on a current that never changes.
+
+4.11 Rails rang through the package
+   The stop-event run at fast read vdd_aux at 1.52 V and vdd_pa at 1.49 V
+   after the RF input restarted (4.8), because each rail's decap and the
+   package's 1 nH formed a resonance with a Q of 40 to 100. A decap behind
+   a resistor near the rail's impedance was added on each rail, and the same
+   run read 1.35 V and 1.38 V (doc/sizing.rst, section 6).
+
+4.12 A longer step did not shorten the runs
+   Raising the maximum step from 8 ps to 16 ps cut the time points by a
+   third but raised the Newton iterations a point, so the whole-amplifier
+   runs took as long, and trtol 15 moved det by 8 mV. The run time came
+   down instead with a drive that sets no breakpoints and looser absolute
+   tolerances (doc/sizing.rst, section 4).
+
+4.13 Trim line kicked above its rail
+   With the rails damped (4.11), the search run at fast read 0.9946 of the
+   rating across the gate and bulk of the comparator's MSB trim switch
+   (1.59 V on trim5). The line is held only by a 1 um pmos of the logic
+   buffers, and the 16 um switch couples the strobe's swing of its source
+   and drain into it. A stronger last buffer on the two large trim lines is
+   the fix, and it is not made yet (signoff/pending, trim_kick).

@@ -275,65 +275,119 @@ top diode's body (doc/failures.rst, 1.11).
 
 The signal path alone (driver, core, chokes, balun and load) at code 8 and
 tt (design run, 150 ns, last 40 periods) gave 10.18 dBm with a maximum time
-step of 1 ps, 2 ps, 4 ps and 8 ps, all within 0.01 dB. The four runs, made
-side by side, took 216 s, 117 s, 83 s and 90 s of CPU, so the signal path
-alone is held by the truncation error rather than by the maximum step. With
-reltol 1e-3 in place of 1e-4 the sweep bench (whole amplifier with the
-calibration path, code 8, tt, 80 ns) ran in 93 s against 115 s of CPU, and
-over 160 ns Pout moved by 0.007 dB and det by 0.6 mV.
+step of 1 ps, 2 ps, 4 ps and 8 ps, all within 0.01 dB. ngspice cuts trtol
+from 7 to 1 when XSPICE devices are present, so the cal and stress decks,
+which hold the logic's bridges, keep trtol 7 with ``.option xtrtol=7``. That
+alone made the cal deck 2.2 times faster for 0.003 dB of Pout.
 
-ngspice cuts trtol from 7 to 1 when XSPICE devices are present, so the cal
-and stress decks, which hold the logic's bridges, ran at the maximum step
-almost everywhere. The cal deck at tt (whole amplifier with the search
-logic, 120 ns from power-up, last 40 periods, four runs side by side on a
-loaded machine) gave the following figures.
+The load of the transistor models takes about 90 % of a whole-amplifier run,
+and a run costs about 2 ms of CPU per Newton iteration whatever the step, so
+the iteration count is the figure to cut. A pulse source at rf_in sets four
+breakpoints a period, and ngspice shortens the step after each of them. The
+benches now drive rf_in from benches/rf.inc, a tanh of a sine through 50 ohm
+with 24 ps edges (10 % to 90 %) and no breakpoint. The sweep deck (whole
+amplifier with the calibration path, code 8, tt, 100 ns, Pout over the last
+40 periods, det over the last 16 ns) was run with each setting, side by side
+on a loaded machine, against a 1 ps maximum step with each drive. The
+following table gives the results.
 
 .. list-table::
    :header-rows: 1
 
-   * - trtol
-     - Maximum step
+   * - Drive
+     - Step
+     - Tolerances
      - Time points
-     - CPU (s)
+     - Iterations
      - Pout (dBm)
      - det (V)
-     - Supply (mW)
-   * - 1
-     - 4 ps
-     - 35471
-     - 451
-     - 10.310
-     - 0.7223
-     - 45.31
-   * - 7
-     - 4 ps
-     - 33276
-     - 417
-     - 10.306
-     - 0.7219
-     - 45.31
-   * - 1
+   * - pulse
+     - 1 ps
+     - default
+     - 102980
+     - 296124
+     - 10.360
+     - 0.7444
+   * - pulse
      - 8 ps
-     - 27489
-     - 302
-     - 10.317
-     - 0.7219
-     - 45.31
-   * - 7
+     - default
+     - 16272
+     - 57342
+     - 10.355
+     - 0.7439
+   * - tanh
+     - 1 ps
+     - default
+     - 100011
+     - 287852
+     - not written
+     - 0.7446
+   * - tanh
      - 8 ps
-     - 19311
-     - 200
-     - 10.307
-     - 0.7208
-     - 45.23
+     - default
+     - 13399
+     - 50976
+     - 10.349
+     - 0.7425
+   * - tanh
+     - 16 ps
+     - default
+     - 10855
+     - 54302
+     - 10.361
+     - 0.7423
+   * - tanh
+     - 16 ps
+     - trtol 15
+     - 7813
+     - not read
+     - 10.336
+     - 0.7360
+   * - tanh
+     - 16 ps
+     - abstol 10 nA, vntol 0.1 mV
+     - 10895
+     - 48409
+     - 10.368
+     - 0.7441
+   * - tanh
+     - 8 ps
+     - abstol 10 nA, vntol 0.1 mV
+     - 13426
+     - 45553
+     - 10.356
+     - 0.7448
 
-The cal deck now runs with trtol 7 kept (``.option xtrtol=7``) and an 8 ps
-step, 2.2 times faster than before for 0.003 dB of Pout and 1.5 mV of det,
-which shifts both holds alike. The stability, start-up and sweep decks hold
-no XSPICE device and use the 8 ps step as well. The two stress decks use the same
-settings. Their figure is a peak read at the time points, and a sine of f0
-read at 8 ps steps peaks at most 0.2 % low, less where the truncation error
-shortens the step near a crest.
+A longer step takes more iterations a point, so 16 ps saves nothing, and
+trtol 15 costs 8 mV of det. The tanh drive with an 8 ps step, abstol 10 nA
+and vntol 0.1 mV takes 21 % fewer iterations than the pulse drive did, and
+stays within 0.004 dB of Pout and 0.2 mV of det of the 1 ps runs (the 1 ps
+tanh run wrote no waveform, so its Pout is not read). The cal, stability,
+start-up, sweep and both stress decks use these settings. The stress figure
+is a peak read at the time points, and a sine of f0 read at 8 ps steps peaks
+at most 0.2 % low, less where the truncation error shortens the step near a
+crest.
+
+The offset bench (track-and-hold pair and comparator, reltol 1e-4) gave the
+same bisection result with trap integration as with gear on three mismatch
+samples at tt (-6.41 mV, -9.84 mV and -10.16 mV) in 68 s against 100 s of CPU
+a sample, so it runs with trap. Its droop figure moved from -0.12 mV to
+-0.08 mV. reltol 1e-3 ran in 40 s but moved two of the three offsets by one
+step of the bisection and turned the droop's sign, so reltol stays at 1e-4.
+
+The benches were also shortened where the figure allows it. The stability
+runs stop the input after 250 periods (112.5 ns) rather than 400, the
+start-up runs take their settled values at 250 ns (about 100 ns after the
+slowest corner settles) rather than 300 ns, cal stops 40 ns after done rather than
+60 ns, and the offset bisection takes 7 steps (0.6 mV) rather than 8. The
+comparator's 31 trim units that are never switched on are one device in the
+schematic. The stress search run starts as the cal deck does (RF input at
+10 ns, en at 30 ns), so it follows the cal's search at fast. The whole
+``signoff run signoff/lastune.toml`` then took 46 minutes and 225 CPU minutes
+on 8 cores (working tree, nothing else running), against 64 minutes and 330
+CPU minutes for CI's run of the previous state. By the wall time of its
+runs, cal took about 91 minutes (18 to 30 a corner), stability 52, stress 38
+(search run 30), offset 27 and start-up 25.
 
 5. Code dependence
 ------------------
@@ -403,3 +457,79 @@ three sigma of noise, and at slow and slow_cold det still drifts by about
 there. det peaks two or more codes away from the PAE optimum at every corner
 (finding 4). The fast corner's codes 4 to 11 timed out on the first pass on
 a loaded machine and were run again alone.
+The sweep was run with the pulse drive and the tolerances that section 4
+replaced, and has not been run again since.
+
+6. Rail damping
+---------------
+
+Each supply reaches the die through 1 nH and 0.2 ohm of package (benches,
+supply.inc). With the on-chip decoupling alone (16.8 pF on vdd_pa, 8.4 pF on
+vdd_drv, 2.4 pF on vdd_aux) the rails resonate at 1.2 GHz, 1.7 GHz and
+3.2 GHz with a peak impedance of 290 ohm, 580 ohm and 1870 ohm (AC of the rail
+with ideal elements). A second decap behind a resistor close to the rail's
+own impedance damps the resonance. The following table gives the peak
+impedance against the damping resistor for the chosen decaps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Decap
+     - Damping decap
+     - 2 ohm
+     - 5 ohm
+     - 8 ohm
+     - 12 ohm
+     - 20 ohm
+   * - vdd_pa
+     - 16.8 pF
+     - 40 pF
+     - 15.7
+     - 9.3
+     - 9.5
+     - 12.4
+     - 19.2
+   * - vdd_drv
+     - 8.4 pF
+     - 20 pF
+     - 30.4
+     - 15.7
+     - 13.0
+     - 14.1
+     - 20.4
+   * - vdd_aux
+     - 2.4 pF
+     - 10 pF
+     - 54.6
+     - 25.8
+     - 19.0
+     - 16.8
+     - 21.3
+
+The damping branches use the kit's parts: four, two and one 75 um MIM
+squares (33.6 pF, 16.8 pF and 8.4 pF) behind rsil resistors of 5.0 ohm,
+8.6 ohm and 12.8 ohm (typical, measured by an operating point). The stop
+deck at fast (code 8, RF stopping and restarting, en falling; design run of
+benches/stress_stop.sp with the rails saved) gave these rail extremes after
+en rose.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Undamped (V)
+     - Damped (V)
+   * - vdd_pa
+     - 0.97 to 1.49
+     - 1.04 to 1.38
+   * - vdd_drv
+     - 1.21 to 1.46
+     - 1.28 to 1.38
+   * - vdd_aux
+     - 1.14 to 1.52
+     - 1.27 to 1.35
+
+The bank's code inverters take their input from vdd_aux and their supply
+from vdd_pa, so the aux overshoot had set the stress figure (0.99 of the
+1.6 V rating across the MSB inverter's pmos).

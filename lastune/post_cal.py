@@ -141,13 +141,12 @@ def branch_power(data, branch):
     return measure.mean(data["time"], voltage * flow, F0, PERIODS)
 
 
-def breakdown(data, vdd, pout):
+def breakdown(data, supply, pout):
     """Switch-and-core, choke and network power of the amplifier rail, in W.
 
-    The three parts and the output power add up to the rail's supply power.
-    Harmonics that reach the load count as network power.
+    The three parts and the output power add up to the rail's supply power
+    (supply, in W). Harmonics that reach the load count as network power.
     """
-    supply = measure.pdc_w(data["time"], vdd, [-column(data, PA_SUPPLY)], F0, PERIODS)
     choke = sum(branch_power(data, branch) for branch in CHOKES)
     network = sum(branch_power(data, branch) for branch in [PRIMARY, *WINDING]) - pout
     if choke <= 0:
@@ -167,9 +166,8 @@ def figures(data, vdd):
                            f"at {settled * 1e9:.4g} ns, less than {SETTLE_S * 1e9:.0f} ns: lengthen the run")
 
     pout, pin, pdc = powers(data, vdd)
-    rails = {f"pdc_{name[7:-1]}_mw": 1e3 * measure.pdc_w(t, vdd, [-column(data, name)], F0, PERIODS)
-             for name in SUPPLIES}
-    switch, choke, network = breakdown(data, vdd, pout)
+    rails = {name: measure.pdc_w(t, vdd, [-column(data, name)], F0, PERIODS) for name in SUPPLIES}
+    switch, choke, network = breakdown(data, rails[PA_SUPPLY], pout)
     return {
         "pout_dbm":    measure.dbm(pout),
         "pae_pct":     100 * measure.pae(pout, pin, pdc),
@@ -178,7 +176,7 @@ def figures(data, vdd):
         "steps":       steps,
         "pin_dbm":     measure.dbm(pin),
         "final_code":  final_code,
-        **rails,
+        **{f"pdc_{name[7:-1]}_mw": 1e3 * power for name, power in rails.items()},
         "pswitch_mw":  1e3 * switch,
         "pchoke_mw":   1e3 * choke,
         "pnetwork_mw": 1e3 * network,

@@ -391,10 +391,6 @@ def finish(process, folder):
     return report
 
 
-def simulate(text, folder):
-    return finish(start(text, folder), folder)
-
-
 def simulate_all(jobs):
     """Reports of (text, folder) jobs, all run at once. Every job is waited for before a failure is raised."""
     processes = [start(text, folder) for text, folder in jobs]

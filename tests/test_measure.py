@@ -307,9 +307,9 @@ def test_post_cal_unsaved_capacitor_current(tmp_path, monkeypatch, capsys):
 def test_breakdown_of_each_choke():
     t = uneven_time(0, 45 * PERIOD, PERIOD / 50)
     data = {"time": t, "i(vsup_pa)": np.full(len(t), -0.025), **network_columns(t)}
-    base = post_cal.breakdown(data, VDD, 0.01)
+    base = post_cal.breakdown(data, VDD * 0.025, 0.01)
     data["l.xdut.xchn.xl.l1#branch"] = 0.012 + 2 * CHOKE_N * np.cos(OMEGA * t)
-    doubled = post_cal.breakdown(data, VDD, 0.01)
+    doubled = post_cal.breakdown(data, VDD * 0.025, 0.01)
     assert base[1] == pytest.approx(PCHOKE, rel=3e-3)
     assert doubled[1] - base[1] == pytest.approx(0.5 * DRAIN_SWING * CHOKE_N, rel=3e-3)
     assert doubled[0] == pytest.approx(base[0] - 0.5 * DRAIN_SWING * CHOKE_N, rel=3e-3)

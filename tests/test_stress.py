@@ -115,7 +115,7 @@ def test_peaks_from_ngspice(tmp_path):
     found = {("0", "a"): "peak_1", ("a", "b"): "peak_2"}
     control = stress.control_with_measures(["tran 10p 2n"], ["a", "b"], found)
     deck = ["divider", "va a 0 sin(0 1 1e9)", "r1 a b 1k", "r2 b 0 3k", ".control", *control, ".endc", ".end"]
-    values = stress.peaks(stress.simulate("\n".join(deck), tmp_path), found)
+    values = stress.peaks(stress.simulate_all([("\n".join(deck), tmp_path)])[0], found)
     assert values[("0", "a")] == pytest.approx(1.0, abs=2e-3)
     assert values[("a", "b")] == pytest.approx(0.25, abs=1e-3)
 
@@ -123,7 +123,7 @@ def test_peaks_from_ngspice(tmp_path):
 def test_ngspice_error_fails(tmp_path):
     deck = ["broken", "x1 a 0 nowhere", ".control", "tran 10p 1n", ".endc", ".end"]
     with pytest.raises(StressError, match="ngspice failed"):
-        stress.simulate("\n".join(deck), tmp_path)
+        stress.simulate_all([("\n".join(deck), tmp_path)])[0]
 
 
 def test_missing_or_garbled_peak():

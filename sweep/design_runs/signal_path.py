@@ -14,23 +14,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lastune import measure
+from kit import CORNERS, SPICEINIT, models
 
 F0 = 2.44e9
 PERIODS = 40
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
-RUNS = os.path.join("build", "design_runs", "signal_path")
-
-CORNERS = {
-    "tt":        ("tt", 1.2, 27, "typ", "typ", 1.0),
-    "slow":      ("ss", 1.08, 85, "wcs", "wcs", 1.03),
-    "slow_cold": ("ss", 1.08, -20, "wcs", "wcs", 1.03),
-    "fast":      ("ff", 1.32, -20, "bcs", "bcs", 0.97),
-}
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
-    f"osdi {KIT}/osdi/{name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
-
 SAVED = ["v(rf_out)", "i(vsense_load)", "i(vsup_pa)", "i(vsup_drv)", "v(rf_in)", "i(vsrc_rf)",
          "v(drain_p)", "v(gate_p)", "v(xcore.xhp.mid)", "v(xcore.xhp.bias)"]
 
@@ -40,19 +29,14 @@ SAVED = ["v(rf_out)", "i(vsense_load)", "i(vsup_pa)", "i(vsup_drv)", "v(rf_in)",
 # ---------------------------------------------------------------------------
 
 def deck(corner, code, cells, ns, saved):
-    process, vdd, temp, res, cap, lspread = CORNERS[corner]
+    vdd = CORNERS[corner][1]
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     codes = "\n".join(f"vcode{3 - index} code{3 - index} 0 pwl(0 0 5n {bit * vdd})" for index, bit in enumerate(bits))
     include = "\n".join(f".include {os.path.abspath(os.path.join(cells, name))}"
                         for name in ("pa_driver.spice", "pa_core.spice", "pa_output.spice"))
     return f"""* signal path, {corner}, code {code}
-.lib {KIT}/models/cornerMOSlv.lib mos_{process}
-.lib {KIT}/models/cornerMOShv.lib mos_{process}
-.lib {KIT}/models/cornerRES.lib res_{res}
-.lib {KIT}/models/cornerCAP.lib cap_{cap}
-.lib {KIT}/models/cornerDIO.lib dio_{'tt' if process == 'tt' else process}
-.temp {temp}
-.param vdd={vdd} lspread={lspread} per={1 / F0}
+{models(corner)}
+.param per={1 / F0}
 .option method=gear reltol=1e-3
 {include}
 

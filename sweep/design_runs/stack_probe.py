@@ -6,29 +6,15 @@
 import subprocess, sys, os, numpy as np, itertools, json, hashlib
 from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0,os.getcwd())
+sys.path.insert(0,os.path.dirname(os.path.abspath(__file__)))
 from lastune import measure
+from kit import CORNERS, SPICEINIT, models
 F0=2.44e9; PER=1/F0
 RUNS=os.path.join('build','design_runs','stack_probe')
-K='/opt/pdk/ihp-sg13g2/libs.tech/ngspice'
-CORNERS={'tt':('tt',1.2,27,'typ','typ',1.0),'slow':('ss',1.08,85,'wcs','wcs',1.03),
-         'slow_cold':('ss',1.08,-20,'wcs','wcs',1.03),'fast':('ff',1.32,-20,'bcs','bcs',0.97)}
-SPICEINIT="""set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
-"""
 def header(c):
-    proc,vdd,temp,res,cap,ls=CORNERS[c]
+    vdd,ls=CORNERS[c][1],CORNERS[c][5]
     return f"""* probe
-.lib {K}/models/cornerMOSlv.lib mos_{proc}
-.lib {K}/models/cornerMOShv.lib mos_{proc}
-.lib {K}/models/cornerRES.lib res_{res}
-.lib {K}/models/cornerCAP.lib cap_{cap}
-.lib {K}/models/cornerDIO.lib dio_{'tt' if proc=='tt' else proc}
-.temp {temp}
-.param vdd={vdd} lspread={ls}
+{models(c)}
 .option method=gear reltol=1e-4
 """, vdd, ls
 NET="""

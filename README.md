@@ -22,26 +22,26 @@ The following table gives the specification's rows as measured by `signoff run s
 
 | Row | Limit | Bench | tt | slow | slow_cold | fast | State |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= +9 dBm | cal | +10.50 dBm | | | | met |
-| function | >= +9 dBm | cal | +10.50 dBm | +7.99 dBm | +9.54 dBm | +12.06 dBm | open, unmet at slow after three attempts |
-| pout_slow | >= +9 dBm, extracted core | cal | | +7.99 dBm (schematic) | | | open, no layout |
-| pae_slow | >= 25 %, extracted core | cal | | 18.7 % (schematic) | | | open, no layout |
-| supply_power_tt | <= 55 mW | cal | 47.5 mW | | | | met |
-| search_steps | <= 6 | cal | 11 | | | | open after three attempts |
-| h2 (stretch) | <= -35 dBc | cal | -31.9 dBc | -33.1 dBc | -26.5 dBc | -27.9 dBc | unmet, gates nothing |
-| pae_tt (stretch) | >= 40 % | cal | 23.5 % | | | | unmet, gates nothing |
-| stability | <= 0.1, worst of four load phases | stab | 5.4e-9 | 3.4e-8 | 1.2e-8 | 6.1e-9 | met |
-| startup | <= 200 ns | startup | 80 ns | 135 ns | 150 ns | 55 ns | met |
-| stress | <= 1.0 | stress | | | | 0.9906 | met |
-| comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.17 mV | | | | met |
+| function_tt | >= +9 dBm | cal | +10.52 dBm | | | | met |
+| function | >= +9 dBm | cal | +10.52 dBm | +8.02 dBm | +9.52 dBm | +12.04 dBm | open, unmet at slow after three attempts |
+| pout_slow | >= +9 dBm, extracted core | cal | | +8.02 dBm (schematic) | | | open, no layout |
+| pae_slow | >= 25 %, extracted core | cal | | 18.9 % (schematic) | | | open, no layout |
+| supply_power_tt | <= 55 mW | cal | 48.3 mW | | | | met |
+| search_steps | <= 6 | cal | 9 | | | | open after three attempts |
+| h2 (stretch) | <= -35 dBc | cal | -30.5 dBc | -34.0 dBc | -26.8 dBc | -27.6 dBc | unmet, gates nothing |
+| pae_tt (stretch) | >= 40 % | cal | 23.2 % | | | | unmet, gates nothing |
+| stability | <= 0.1, worst of four load phases | stab | 1.0e-8 | 8.8e-8 | 5.4e-8 | 6.0e-9 | met |
+| startup | <= 200 ns | startup | 80 ns | 140 ns | 155 ns | 55 ns | met |
+| stress | <= 1.0 | stress | | | | 0.9946 | met |
+| comparator_offset | sigma <= 5 mV, 30 samples | offset | 2.96 mV | | | | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-At tt the amplifier draws 47.5 mW in all (39.7 mW amplifier, 7.5 mW driver, 0.2 mW calibration path), takes -12.0 dBm at rf_in and settles on code 2 after 11 steps. Of the amplifier's supply, 21.7 mW is lost in the switches and core, 4.3 mW in the chokes and 2.6 mW in the network. At slow it settles on code 2, at slow_cold on code 0 and at fast on code 1. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from `signoff run signoff/lastune.toml` on the working tree that was committed, and CI's run on a clean clone repeats the same decks.
+At tt the amplifier draws 48.3 mW in all (40.5 mW amplifier, 7.5 mW driver, 0.2 mW calibration path), takes -12.1 dBm at rf_in and settles on code 0 after 9 steps. Of the amplifier's supply, 22.3 mW is lost in the switches and core, 4.4 mW in the chokes and 2.6 mW in the network. At slow it settles on code 4 after 11 steps, at slow_cold on code 2 and at fast on code 2. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from `signoff run signoff/lastune.toml` on the working tree that was committed, and CI's run on a clean clone repeats the same decks.
 
-The code sweep (`make sweep`, schematic, doc/sizing.rst section 5, plots in doc/) finds the PAE optimum at code 7 at tt, 10 at slow, 5 at slow_cold and 7 at fast, while det peaks at code 0, 8, 0 and 1. No code switches at zero voltage: the drain sits between 1.1 V and 1.9 V when its switch turns on.
+The code sweep (`make sweep`, schematic, doc/sizing.rst section 5, plots in doc/) finds the PAE optimum at code 7 at tt, 10 at slow, 5 at slow_cold and 7 at fast, while det peaks at code 0, 8, 0 and 1. No code switches at zero voltage: the drain sits between 1.1 V and 1.9 V when its switch turns on. The sweep was made before the benches' drive and tolerances changed (doc/sizing.rst, section 4) and the rails were damped, and has not been run again.
 
 ## Blocks
 
@@ -57,6 +57,7 @@ The amplifier is built from the following blocks, one hand-written SPICE subcirc
 | Comparator | pa_comparator | nmos-input StrongARM latch, NOR SR latch, 6-bit offset trim whose units each have a twin on the other input |
 | Logic interface | pa_logic_io | sg13_lv buffers between the d_cosim bridges and the analog pins |
 | Search logic | hill_climb (rtl/) | Offset trim by successive approximation with a vote of up to three strobes a bit on holds taken once after the settling wait, then the hill climb from code 8 with the same vote on every comparison |
+| Top level | lastune | The analog blocks above, MIM decoupling on each of the three rails with a damping branch (a MIM decap behind an rsil resistor near the rail's impedance) against the package's 1 nH, and estimated wire loads |
 
 Both holds track the detector from the moment en and rf_on are both high and are held once, 100 ns later. The trim then strobes its six bits back to back on those equal holds, and the climb starts from code 8 about 250 ns after en and rf_on. It keeps its direction while the detector grows, jumps to the other side of the best code after the first worse step, holds the code within 0 and 15, and stops after 12 samples at most.
 
@@ -71,7 +72,7 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at every corner and writes `doc/code_sweep_CORNER.csv` and `.png` |
 
-`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs reach the end of the search at 952 ns to 972 ns of simulated time. A whole `signoff run signoff/lastune.toml` took 80 minutes and 321 CPU minutes on 8 cores while a code sweep shared the machine, which is over the 45 minutes and 200 CPU minutes that CI allows for (signoff/pending, cal_time).
+`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs reach the end of the search at 782 ns to 942 ns of simulated time. A whole `signoff run signoff/lastune.toml` in the working tree, with nothing else on the machine, took 46 minutes and 225 CPU minutes on 8 cores, which is over the 45 minutes and 200 CPU minutes that CI allows for (signoff/pending, cal_time).
 
 ## Layout of the repository
 
