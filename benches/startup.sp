@@ -29,8 +29,8 @@ rload     load    0      50
 * Run
 * ---------------------------------------------------------------------------
 * Settled means the gate within 2 % and the output swing within 0.2 dB of
-* their values at 250 ns, 100 ns after the
-* slowest corner settles. The swing is taken in 5 ns windows.
+* their values at 250 ns, about 100 ns after the slowest corner settles.
+* The swing is taken in 5 ns windows.
 .control
 set num_threads=1
 save v(xdut.xcore.xhp.bias) v(rf_out)

@@ -20,6 +20,8 @@ from kit import CORNERS, SPICEINIT, models
 
 F0 = 2.44e9
 PERIODS = 40
+RUNS = os.path.join("build", "design_runs", "signal_path")
+
 SAVED = ["v(rf_out)", "i(vsense_load)", "i(vsup_pa)", "i(vsup_drv)", "v(rf_in)", "i(vsrc_rf)",
          "v(drain_p)", "v(gate_p)", "v(xcore.xhp.mid)", "v(xcore.xhp.bias)"]
 
