@@ -32,6 +32,16 @@ vsense_load rf_out load 0
 rload     load    0      50
 cdone     done    0      20f
 
+* ---------------------------------------------------------------------------
+* Replicas of the gate's bias resistors
+* ---------------------------------------------------------------------------
+* The kit's resistor current can't be read in a control block, so each
+* path's current is its voltage over a replica's value at the corner.
+vrep_lift rep_lift 0     1
+xrep_lift rep_lift 0 0   rppd w=0.5u l=58u
+vrep_pump rep_pump 0     1
+xrep_pump rep_pump 0 0   rppd w=0.5u l=10u
+
 .include benches/search.inc
 * signoff fills in $ROOT in the deck only, so the model stays here
 .model hill_climb_model d_cosim simulation="ivlng" delay=100p
@@ -49,7 +59,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
-+ v(xdut.xcore.xhp.bias) v(xdut.det)
++ v(xdut.xcore.xhp.bias) v(xdut.det) v(xdut.xcore.lift) v(xdut.xcore.xhp.pmid) i(vrep_lift) i(vrep_pump)
++ v(xdut.xcore.xhp.mid) v(xdut.xcore.xhp.dnw)
 + v(vdd_pa) v(xdut.drain_p) v(xdut.drain_n)
 + l.xdut.xchp.xl.l1#branch l.xdut.xchn.xl.l1#branch l.xdut.xbal.lpri#branch
 + @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
@@ -65,6 +76,22 @@ resume
 let start=run_end-16n
 meas tran bias_v avg v(xdut.xcore.xhp.bias) from=$&start to=$&run_end
 meas tran det_v avg v(xdut.det) from=$&start to=$&run_end
+let lift_drop=v(xdut.xcore.lift)-v(xdut.xcore.xhp.bias)
+let pump_drop=v(xdut.xcore.xhp.pmid)-v(xdut.xcore.xhp.bias)
+meas tran drop_lift avg lift_drop from=$&start to=$&run_end
+meas tran drop_pump avg pump_drop from=$&start to=$&run_end
+meas tran i_rep_lift avg i(vrep_lift) from=$&start to=$&run_end
+meas tran i_rep_pump avg i(vrep_pump) from=$&start to=$&run_end
+let gate_lift_ua=-1e6*drop_lift*i_rep_lift
+let gate_pump_ua=-1e6*drop_pump*i_rep_pump
+print gate_lift_ua gate_pump_ua
+
+* isolated well's junctions, forward voltage from power-up to the end
+let well_top=v(xdut.xcore.xhp.mid)-v(xdut.xcore.xhp.dnw)
+let well_bottom=-v(xdut.xcore.xhp.dnw)
+meas tran well_top_fwd_v max well_top
+meas tran well_bottom_fwd_v max well_bottom
+print well_top_fwd_v well_bottom_fwd_v
 wrdata cal.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
 + v(vdd_pa) v(xdut.drain_p) v(xdut.drain_n)

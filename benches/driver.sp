@@ -1,6 +1,6 @@
 driver: switch driver into two switch gates, bursts, stops and disable
 * ---------------------------------------------------------------------------
-* driver.sp   switch driver alone, overlap, turn-off, sense, power
+* driver.sp   switch driver alone, duty, overlap, edges, turn-off, sense, power
 * ---------------------------------------------------------------------------
 
 .param per=409.836p
@@ -36,8 +36,8 @@ ren       en_src  en     50
 xdut      rf_in en gate_p gate_n rf_on vdd_drv 0 pa_driver
 
 * switch pair of the core, drains near their average on the low half
-xswp      drain_p gate_p 0 0 sg13_lv_nmos w=320u l=0.13u ng=64
-xswn      drain_n gate_n 0 0 sg13_lv_nmos w=320u l=0.13u ng=64
+xswp      drain_p gate_p 0 0 sg13_lv_nmos w=384u l=0.13u ng=64
+xswn      drain_n gate_n 0 0 sg13_lv_nmos w=384u l=0.13u ng=64
 vdrp      drain_p 0      0.5
 vdrn      drain_n 0      0.5
 cwgp      gate_p  0      20f                                 ; wiring, estimate
@@ -52,7 +52,10 @@ cwon      rf_on   0      5f                                  ; wiring, estimate
 * Run
 * ---------------------------------------------------------------------------
 * Overlap is the time per transition with both gates above vdd/2, taken in
-* period 30 of burst 1, and is negative for a gap. Turn-off ends when both
+* period 30 of burst 1, and is negative for a gap. Duty is each gate's time
+* above vdd/2 as a share of the period, and overlap_avg_ps the overlap per
+* transition, both from crossing times over periods 25 to 35 of burst 1.
+* Edges are 10 % to 90 % of vdd around period 30. Turn-off ends when both
 * gates are below 0.2 V. Power is averaged over 20 periods of burst 1.
 .control
 set num_threads=1
@@ -101,6 +104,39 @@ let r_from=t_p_up-per/4
 meas tran t_rise10 when v(gate_p)=$&lo10 rise=1 from=$&r_from
 meas tran t_rise90 when v(gate_p)=$&hi90 rise=1 from=$&r_from
 meas tran t_fall90 when v(gate_p)=$&hi90 fall=1 from=$&t_rise90
+meas tran t_fall10 when v(gate_p)=$&lo10 fall=1 from=$&t_fall90
+let nr_from=t_n_up-per/4
+meas tran tn_rise10 when v(gate_n)=$&lo10 rise=1 from=$&nr_from
+meas tran tn_rise90 when v(gate_n)=$&hi90 rise=1 from=$&tn_rise10
+meas tran tn_fall90 when v(gate_n)=$&hi90 fall=1 from=$&tn_rise90
+meas tran tn_fall10 when v(gate_n)=$&lo10 fall=1 from=$&tn_fall90
+let rise_p_ps=1e12*(t_rise90-t_rise10)
+let fall_p_ps=1e12*(t_fall10-t_fall90)
+let rise_n_ps=1e12*(tn_rise90-tn_rise10)
+let fall_n_ps=1e12*(tn_fall10-tn_fall90)
+
+* duty at vdd/2 and overlap, averaged over ten periods from crossing times
+let d_from=t1+25*per
+let k=1
+let high_p=0
+let high_n=0
+let both=0
+repeat 10
+  meas tran dpu when v(gate_p)=$&half rise=$&k from=$&d_from
+  meas tran dpd when v(gate_p)=$&half fall=1 from=$&dpu
+  let dn_from=dpu-per/4
+  meas tran dnd when v(gate_n)=$&half fall=1 from=$&dn_from
+  let dn_from=dpd-per/4
+  meas tran dnu when v(gate_n)=$&half rise=1 from=$&dn_from
+  meas tran dnd2 when v(gate_n)=$&half fall=1 from=$&dnu
+  let high_p=high_p+dpd-dpu
+  let high_n=high_n+dnd2-dnu
+  let both=both+(dnd-dpu)+(dpd-dnu)
+  let k=k+1
+end
+let duty_p_pct=100*high_p/(10*per)
+let duty_n_pct=100*high_n/(10*per)
+let overlap_avg_ps=1e12*both/20
 let gate_high_v=(gp_high+gn_high-abs(gp_high-gn_high))/2
 let gate_low_v=(gp_low+gn_low+abs(gp_low-gn_low))/2
 let gate_rise_ps=1e12*(t_rise90-t_rise10)
@@ -148,7 +184,9 @@ let ramp_en=t_end_en-t_top_en
 let turnoff_ramp_ns=1e9*(ramp_hi+ramp_lo-abs(ramp_hi-ramp_lo))/2
 let turnoff_ramp_ns=(turnoff_ramp_ns+1e9*ramp_en-abs(turnoff_ramp_ns-1e9*ramp_en))/2
 
-print overlap_rise_ps overlap_fall_ps delay_ps
+print duty_p_pct duty_n_pct
+print overlap_rise_ps overlap_fall_ps overlap_avg_ps delay_ps
+print rise_p_ps fall_p_ps rise_n_ps fall_n_ps
 print gate_high_v gate_low_v gate_rise_ps gate_on_pct
 print pdrv_mw
 print rf_on_delay_ns rf_off_hi_ns rf_off_lo_ns

@@ -26,6 +26,16 @@ vsense_load rf_out load 0
 rload     load    0      50
 
 * ---------------------------------------------------------------------------
+* Replicas of the gate's bias resistors
+* ---------------------------------------------------------------------------
+* The kit's resistor current can't be read in a control block, so each
+* path's current is its voltage over a replica's value at the corner.
+vrep_lift rep_lift 0     1
+xrep_lift rep_lift 0 0   rppd w=0.5u l=58u
+vrep_pump rep_pump 0     1
+xrep_pump rep_pump 0 0   rppd w=0.5u l=10u
+
+* ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
 * Settled means the gate within 2 % and the output swing within 0.2 dB of
@@ -33,7 +43,8 @@ rload     load    0      50
 * The swing is taken in 5 ns windows.
 .control
 set num_threads=1
-save v(xdut.xcore.xhp.bias) v(rf_out)
+save v(xdut.xcore.xhp.bias) v(rf_out) v(xdut.xcore.lift) v(xdut.xcore.xhp.pmid) i(vrep_lift) i(vrep_pump)
++ v(xdut.xcore.xhp.mid) v(xdut.xcore.xhp.dnw)
 tran 8p 255n
 meas tran bias_end avg v(xdut.xcore.xhp.bias) from=245n to=250n
 meas tran out_end pp v(rf_out) from=245n to=250n
@@ -54,6 +65,22 @@ while t lt 245e-9
 end
 let settle_ns=1e9*settle
 let bias_v=bias_end
-print settle_ns bias_v
+
+* DC current of each path into the gate
+let lift_drop=v(xdut.xcore.lift)-v(xdut.xcore.xhp.bias)
+let pump_drop=v(xdut.xcore.xhp.pmid)-v(xdut.xcore.xhp.bias)
+meas tran drop_lift avg lift_drop from=245n to=250n
+meas tran drop_pump avg pump_drop from=245n to=250n
+meas tran i_rep_lift avg i(vrep_lift) from=245n to=250n
+meas tran i_rep_pump avg i(vrep_pump) from=245n to=250n
+let gate_lift_ua=-1e6*drop_lift*i_rep_lift
+let gate_pump_ua=-1e6*drop_pump*i_rep_pump
+
+* isolated well's junctions, forward voltage over the whole run
+let well_top=v(xdut.xcore.xhp.mid)-v(xdut.xcore.xhp.dnw)
+let well_bottom=-v(xdut.xcore.xhp.dnw)
+meas tran well_top_fwd_v max well_top
+meas tran well_bottom_fwd_v max well_bottom
+print settle_ns bias_v gate_lift_ua gate_pump_ua well_top_fwd_v well_bottom_fwd_v
 .endc
 .end

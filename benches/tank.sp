@@ -41,6 +41,11 @@ Rload    rf_out 0 50
 * test current into the off drain
 Iprobe   0 drain_n dc 0 ac 1
 
+* spare choke fed 10 mA, for its DC resistance
+Vchoke   choke_top 0 0
+Xchoke   choke_top choke_bot pa_choke
+Ichoke   choke_bot 0 dc 10m
+
 .control
 set num_threads=1
 foreach code_now 0 8 15
@@ -48,11 +53,30 @@ foreach code_now 0 8 15
   reset
   ac lin 801 1.2G 5.2G
   let zmag = abs(v(drain_n))
-  meas ac zpk max zmag
-  meas ac fpk when zmag=zpk
+  * Take the peak's frequency from the sweep points, because a crossing
+  * measure at the peak's own level finds no crossing and fails.
+  let zpk = vecmax(zmag)
+  let top = zmag ge zpk
+  let fpk = mean(real(frequency)*top)/mean(top)
   let ring_ghz_c{$code_now} = fpk/1e9
   let zpk_ohm_c{$code_now} = zpk
   print ring_ghz_c{$code_now} zpk_ohm_c{$code_now}
 end
+
+* chokes' DC resistance
+op
+let r_choke_dc_ohm = -v(choke_bot)/10m
+print r_choke_dc_ohm
+
+* inductors' Q at f0
+* The balun's windings share a core, so a terminal impedance carries the
+* other winding's current. Their Q comes from their own elements instead.
+ac lin 1 2.44G 2.44G
+let z_choke_p = (v(vdd)-v(drain_p))/l.xchp.xl.l1#branch
+let z_choke_n = (v(vdd)-v(drain_n))/l.xchn.xl.l1#branch
+let q_choke = min(imag(z_choke_p)/real(z_choke_p), imag(z_choke_n)/real(z_choke_n))
+let q_pri = 2*pi*2.44e9*@l.xbal.lpri[inductance]/@r.xbal.rpri[resistance]
+let q_sec = 2*pi*2.44e9*@l.xbal.lsec[inductance]/@r.xbal.rsec[resistance]
+print q_choke q_pri q_sec
 .endc
 .end

@@ -1,34 +1,45 @@
 * ---------------------------------------------------------------------------
-* pa_core.spice   switch pair, bootstrapped cascodes, 4-bit bank
+* pa_core.spice   switch pair, self-biased cascodes, 4-bit bank
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * One half: lv switch under a self-biased hv cascode
 * ---------------------------------------------------------------------------
-.subckt pa_half gate drain vdd boost vss
+* The gate takes its bias from lift, the rectified swing of both drains,
+* through XRTOP. The pump only starts it: XMHO opens once lift passes the
+* pump's level, and in steady state the pump's resistor carries no current.
+.subckt pa_half gate drain vdd boost lift vss
 * switch and cascode
-XMSW  mid  gate vss vss  sg13_lv_nmos w=320u l=0.13u ng=64   ; 2.8 ohm at ss 85 C, wider costs more driver power than it saves
-XMCAS drain bias mid mid sg13_hv_nmos w=640u l=0.45u ng=64   ; about 6 ohm at a 1.6 V gate, ss 85 C; wider adds more channel charge than it saves
-XISO  mid vdd vss        isolbox w=80u l=16u                 ; deep n-well on vdd, the source's peak overshoots it by 0.3 V at most
+XMSW  mid  gate vss vss  sg13_lv_nmos w=384u l=0.13u ng=64   ; 2.3 ohm at ss 85 C, 1.2 times the first cut for +0.3 dB at slow (doc/sizing.rst)
+XMCAS drain bias mid mid sg13_hv_nmos w=768u l=0.45u ng=64   ; twice the switch, about 5 ohm at a 1.65 V gate, ss 85 C
 
-* bootstrap rectifier from the cascode's own drain
-XDPK  drain peak         dpantenna w=10u l=10u               ; p+/n-well, 80 fF against the hold keeps the peak node's ripple small
-XCPK  peak vss           cap_cmim w=26u l=26u                ; 1 pF hold
-CPKS  peak vss           100f                                ; plate to substrate, estimate
-XRTOP peak bias vss      rppd w=0.5u l=29u                   ; 15 kohm from the rectified drain peak
-XRPMP boost bias vss     rppd w=0.5u l=10u                   ; 5 kohm from the start-up pump
+* isolated well on a resistor
+* The deep n-well hangs on 20 kohm, so the p-well to deep n-well junction
+* sits in series with the deep n-well to substrate junction and the switch
+* node no longer charges it every cycle.
+XISO  mid dnw vss        isolbox w=80u l=16u
+XRDNW dnw vdd vss        rppd w=0.5u l=39u                   ; 20 kohm, the well's RC is about 1 ns
+CDNW  dnw vss            20f                                 ; wiring, estimate
+
+* gate bias
+XRTOP lift bias vss      rppd w=0.5u l=39u                   ; 20 kohm, 11 uA at slow, gate settled within 165 ns
+XMHO  pmid hand boost boost sg13_lv_pmos w=10u l=0.13u ng=2  ; lv, so it opens only once lift is within 0.4 V of boost
+XRHO  lift hand vss      rhigh w=0.5u l=37u                  ; 100 kohm
+XDHO  boost boost hand hand sg13_lv_pmos w=1u l=0.13u       ; one drop caps the switch's gate at boost plus 0.8 V at fast
+XRPMP pmid bias vss      rppd w=0.5u l=10u                   ; 5 kohm, gate up within about 100 ns
 XCG   bias vss           cap_cmim w=45u l=45u                ; 3 pF, holds the gate against the source's swing
 CCGS  bias vss           300f                                ; plate to substrate, estimate
 
 * gate clamp
-* Three lv diodes hold the gate near 1.55 V at slow and 1.65 V at fast. Any
-* bias that follows the drain peak or vdd would rise further at fast, where
-* the switch node settles just below the gate and must stay within 1.6 V.
-* They are pmos, each in its own n-well at its source, because an nmos
-* diode with its body at vss would see the whole gate on its body.
-XDC1  c1 c1 bias bias    sg13_lv_pmos w=8u l=0.13u
-XDC2  c2 c2 c1 c1        sg13_lv_pmos w=8u l=0.13u
-XDC3  vss vss c2 c2      sg13_lv_pmos w=8u l=0.13u
+* Two narrow pmos sense the gate and turn on a wide hv shunt once the
+* sense node passes its threshold, so the level moves little with the
+* lift's current. It sits about 0.13 V lower at fast than at slow for equal
+* current, which keeps the switch node inside 1.6 V at fast while the slow
+* gate stays above 1.55 V.
+XDC1  c1 c1 bias bias    sg13_lv_pmos w=0.5u l=0.13u
+XDC2  sns sns c1 c1      sg13_lv_pmos w=0.5u l=0.13u
+XRSN  sns vss vss        rppd w=0.5u l=390u                  ; 200 kohm, sense current near 2.5 uA
+XMSH  bias sns vss vss   sg13_hv_nmos w=200u l=0.45u ng=20   ; subthreshold over the corners' currents
 
 * drain tuning, fixed part
 XCFX  drain vss          cap_cmim w=8.2u l=8.2u              ; 0.1 pF, puts the PAE optimum at mid-code at tt
@@ -38,6 +49,31 @@ CFXS  drain vss          10f                                 ; plate to substrat
 CWD   drain vss          40f
 CWM   mid vss            30f
 .ends pa_half
+
+* ---------------------------------------------------------------------------
+* Lift: cross-coupled doubler on the drains
+* ---------------------------------------------------------------------------
+* Each drain's swing, coupled at about 0.8, rides on vdd and is switched to
+* lift by the opposite phase, so lift sits near vdd plus most of the
+* drain's swing with no diode drop, about 2.1 V at slow and 2.8 V at fast.
+* A diode ladder on hv pmos lost 0.7 V a stage at slow.
+.subckt pa_lift drain_p drain_n lift vdd vss
+XCA   na drain_p         cap_cmim w=26u l=26u                ; 1 pF
+XCB   nb drain_n         cap_cmim w=26u l=26u
+CCAS  drain_p vss        100f                                ; bottom plate on the drain, estimate
+CCBS  drain_n vss        100f
+XNA   vdd nb na na       sg13_hv_nmos w=20u l=0.45u ng=4     ; hv, the coupled swing reaches 2.5 V at fast
+XNB   vdd na nb nb       sg13_hv_nmos w=20u l=0.45u ng=4
+XPA   lift nb na lift    sg13_hv_pmos w=40u l=0.45u ng=8
+XPB   lift na nb lift    sg13_hv_pmos w=40u l=0.45u ng=8
+* The nmos bodies sit at their sources in isolated p-wells under a deep
+* n-well at lift. The kit's isolation diodes stall the transient at
+* power-up, so their junctions are held as capacitance, estimate.
+CISA  na lift            20f
+CISB  nb lift            20f
+CISS  lift vss           30f
+XCL   lift vss           cap_cmim w=26u l=26u                ; 1 pF hold
+.ends pa_lift
 
 * ---------------------------------------------------------------------------
 * Bank bit: cap, series hv switch, cap
@@ -103,10 +139,9 @@ CBN   drain_n vss          10f
 * ---------------------------------------------------------------------------
 * Start-up pump: cross-coupled doubler on the switch gate drive
 * ---------------------------------------------------------------------------
-* The drain bootstrap alone cannot leave the state with the gate at vdd,
-* where the drain peaks at 1.4 V at slow and the rectified peak stays below
-* the gate. The doubler feeds the gate until the drain takes over, and
-* stops with the drive.
+* With the gate at vdd the drain peaks at only 1.4 V at slow, too little to
+* start the lift quickly. The doubler lifts the gate until the lift takes
+* over, and stops with the drive.
 .subckt pa_pump phase_a phase_b boost vdd vss
 XCPA  phase_a pa         cap_cmim w=17u l=17u                ; 0.43 pF, charges the gate holds within 150 ns at slow
 XCPB  phase_b pb         cap_cmim w=17u l=17u
@@ -128,7 +163,8 @@ XCBO  boost vss          cap_cmim w=26u l=26u                ; 1 pF output hold
 * ---------------------------------------------------------------------------
 .subckt pa_core gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd vss
 XPMP  gate_p gate_n boost vdd vss pa_pump
-XHP   gate_p drain_p vdd boost vss pa_half
-XHN   gate_n drain_n vdd boost vss pa_half
+XLFT  drain_p drain_n lift vdd vss pa_lift
+XHP   gate_p drain_p vdd boost lift vss pa_half
+XHN   gate_n drain_n vdd boost lift vss pa_half
 XBANK drain_p drain_n code3 code2 code1 code0 vdd vss pa_bank
 .ends pa_core

@@ -38,28 +38,31 @@ XMNB  x b vss vss        sg13_lv_nmos w={wn} l=0.13u
 * Driver
 * ---------------------------------------------------------------------------
 * wfinal is the final stage's pmos width and scales with the core's switch
-* width, 84u for a 320u switch. The final nmos, the head and the bleed
+* width, 100u for a 384u switch. The final nmos, the head and the bleed
 * resistors follow it, so overlap and turn-off time stay put.
-.subckt pa_driver rf_in en gate_p gate_n rf_on vdd vss wfinal=84u
+.subckt pa_driver rf_in en gate_p gate_n rf_on vdd vss wfinal=100u
 
 * true path, four stages
-XP0   rf_in p1 vdd vss   pa_inv wn=1u wp=2u                  ; light load on the 50 ohm source
+XP0   rf_in p1 vdd vss   pa_inv wn=2u wp=4u                  ; sized with the pass gate, which it must keep pace with
 XP1   p1 act p2 vdd vss  pa_gated_inv wn=3u wp=6u
-XP2   p2 c vdd vss       pa_inv wn=10u wp=20u
+XP2   p2 c vdd vss       pa_inv wn=10u wp=26u                ; c above vdd/2 48 % of the period at slow, 41 % with 20u
 
 * complement path, a pass gate in place of the first inverter
-XTGN  rf_in vdd n0 vss   sg13_lv_nmos w=0.65u l=0.13u        ; skew between the paths moves 5 ps per 0.1u
-XTGP  rf_in vss n0 vdd   sg13_lv_pmos w=1.3u l=0.13u
+XTGN  rf_in vdd n0 vss   sg13_lv_nmos w=1.2u l=0.13u         ; 0.1u less takes about 2 % off gate_n's duty at slow
+XTGP  rf_in vss n0 vdd   sg13_lv_pmos w=2.3u l=0.13u         ; 0.1u more on both moves the paths' skew about 3 ps
 XN0   n0 act n1 vdd vss  pa_gated_inv wn=3u wp=6u
-XN1   n1 e vdd vss       pa_inv wn=10u wp=20u
+XN1   n1 e vdd vss       pa_inv wn=10u wp=26u
 
 * final stage on a switched rail
 * The nmos is weaker than the pmos, so each gate rises before the other
-* falls and the switches make before they break.
+* falls and the switches make before they break. The nmos's share sets the
+* duty and the overlap: half the pmos gives about 51 % and 6 ps a
+* transition at fast and 53 % at slow (driver bench), and each 0.05 more
+* takes about 1 % off at slow and 0.4 % at fast.
 XFPP  gate_p c rail vdd  sg13_lv_pmos w={wfinal} l=0.13u ng={floor(wfinal/5u)}
-XFPN  gate_p c vss vss   sg13_lv_nmos w={wfinal*2/3} l=0.13u ng={floor(wfinal*2/15u)}   ; overlap under 9 ps at fast
+XFPN  gate_p c vss vss   sg13_lv_nmos w={wfinal*0.5} l=0.13u ng={max(1,floor(wfinal*0.5/5u))}
 XFNP  gate_n e rail vdd  sg13_lv_pmos w={wfinal} l=0.13u ng={floor(wfinal/5u)}
-XFNN  gate_n e vss vss   sg13_lv_nmos w={wfinal*2/3} l=0.13u ng={floor(wfinal*2/15u)}
+XFNN  gate_n e vss vss   sg13_lv_nmos w={wfinal*0.5} l=0.13u ng={max(1,floor(wfinal*0.5/5u))}
 XHEAD rail hold_b vdd vdd sg13_lv_pmos w={10*wfinal} l=0.13u ng={floor(10*wfinal/5u)}   ; about a tenth of a final pmos's resistance
 CRAIL rail vss           60f                                 ; wiring, estimate
 
@@ -70,7 +73,7 @@ CRAIL rail vss           60f                                 ; wiring, estimate
 XHI   act hold_b vdd vss pa_inv wn=2u wp=3.3u                ; scaled with the head's gate
 XBSP  gate_p hold_b bp vss sg13_lv_nmos w=2u l=0.13u
 XBSN  gate_n hold_b bn vss sg13_lv_nmos w=2u l=0.13u
-XRBP  bp vss vss         rppd w=0.5u l={8u*56u/wfinal}       ; 2.8 kohm at wfinal=84u
+XRBP  bp vss vss         rppd w=0.5u l={8u*56u/wfinal}       ; 2.3 kohm at wfinal=100u
 XRBN  bn vss vss         rppd w=0.5u l={8u*56u/wfinal}
 
 * RF sense

@@ -404,3 +404,96 @@ at code 7 and det at code 1. Only at slow do the two maxima lie close (det
 at code 8, PAE at code 10). The detector at rf_out
 does not peak at the PAE optimum, so the sensed quantity must change. This
 stays open on signoff/pending (pae_optimum).
+
+6. Findings on the retuned circuit
+----------------------------------
+
+The fourth round read the retuned circuit with its signal-path runs at
+slow, one change at a time. The repairs were run through ``signoff run
+signoff/lastune.toml`` on the schematic, and the sizing runs behind them are
+design runs in doc/sizing.rst, sections 3 and 7. The following table gives
+the findings on the core, driver and chokes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and outcome
+   * - 31
+     - The isolated well's p-well to deep n-well junction sits on the switch
+       node and is charged every cycle (+7.96 dBm at slow, code 8, against
+       +8.41 dBm with the deep n-well on 20 kohm).
+     - Serious
+     - Deep n-well fed through a 20 kohm rppd.
+     - Stack bench at slow by hand, well changed alone: 1.35 pF, 4.05 mS
+       and 9.0 mW of stack loss a drain against 1.59 pF, 6.40 mS and
+       13.9 mW (doc/sizing.rst, section 3). startup
+       and cal print each junction's largest forward voltage: under 30 mV
+       at every corner over power-up, the search and settling. The stop
+       events at fast (stop deck by hand): under 4 mV.
+   * - 32
+     - The chokes' Q 15 series model puts 6.1 ohm of RF resistance in their
+       DC path.
+     - Serious
+     - Each choke keeps Q 15 at f0 and carries 2.68 ohm at 27 C derived from
+       its winding (README, doc/sizing.rst, section 1.1).
+     - tank bench by hand at every corner: Q 15.00 for each choke and
+       winding, chokes' DC resistance 2.68 ohm at tt, 3.27 ohm at slow and
+       2.20 ohm at -20 C. Signal path at slow, code 8 (design run, other
+       parts as landed): +8.20 dBm and 19.95 % PAE against +7.96 dBm and
+       19.1 %. cal at slow: 1.6 mW in the chokes against about 2.6 mW in the
+       landed circuit.
+   * - 33
+     - Each switch gate stands above vdd/2 for 58 % to 60 % of the period
+       at slow, so both switches conduct together.
+     - Serious
+     - Pre-stage pmos 26 um, pass gate 1.2 um and 2.3 um, final nmos half
+       the final pmos (doc/failures.rst, 2.10 to 2.12).
+     - driver bench by hand at every corner: duty 51 % to 54 %, 5.7 ps of
+       overlap a transition at fast, overlap rather than gap at slow_cold
+       (16 ps), 4.74 mW at slow, turn-off 8.8 ns to 14.6 ns. Unmet: 94 ps
+       rise at slow against 70 ps, and 6.83 mW at tt against 6 mW with the
+       final stage scaled to the wider switch (signoff/pending).
+   * - 34
+     - The pump, not the drain, holds the cascode gate, and with the pump
+       cut the gate falls to 1.25 V at slow.
+     - Serious
+     - Cross-coupled hv doubler on both drains (lift) feeds the gates
+       through 20 kohm, the pump reaches the gate through an lv pmos switch
+       that opens once lift is up (doc/sizing.rst, section 3).
+     - cal prints each path's DC current into the gate: from lift 27.9 uA
+       at tt, 11.3 uA at slow, 11.6 uA at slow_cold and 46.7 uA at fast,
+       from the pump 0.011 uA or less. Design run with the pump's path cut
+       at 150 ns: +9.156 dBm in both runs at slow and +12.94 dBm in both at
+       fast.
+   * - 35
+     - With the well on its resistor the switch node peaks at 1.73 V at
+       fast, code 0.
+     - Serious
+     - Shunt clamp (two lv pmos sensing into a 200 um hv shunt) that sits
+       about 0.13 V lower at fast than at slow for equal current.
+     - cal: gate 1.65 V at slow and 1.50 V at fast. Signal path at fast,
+       code 0 (design run): switch node 1.43 V. stress at fast over the
+       search and the stop events: switch node 1.46 V, worst device of the
+       whole amplifier 0.987 of its rating (the comparator's trim line). The
+       start-up pump's lv switch first reached 1.048 (doc/failures.rst,
+       1.26).
+   * - 36
+     - The PAE row does not close with real parts (about 3.5 points short
+       of 28 % at slow).
+     - Serious
+     - Levers priced one at a time at slow (doc/sizing.rst, section 7);
+       switch and cascode 1.2 times wider with turns ratio 1.15 taken.
+     - cal at slow on the schematic: +9.13 dBm and 23.5 % PAE on code 4,
+       so the output row is met and the PAE row stays 1.5 points short
+       before extraction. No priced lever raises both.
+   * - 40
+     - A 54 % duty at fast means about 16 ps of overlap a transition.
+     - Minor
+     - Duty at fast read against overlap in the driver bench.
+     - driver bench at fast: 51.4 % duty with 5.7 ps of overlap a
+       transition.

@@ -159,6 +159,68 @@ fix that went in. The runs are schematic runs at the corner named.
    (design-review finding 22), and the search would stop on noise rather
    than on the optimum. The row stays open (signoff/pending).
 
+1.20 Doubler on the kit's p+/n-well diodes did not pump
+   A doubler from the drain, referenced to vdd, was first built on two
+   5 um by 5 um dpantenna diodes. Its clamped node followed the drain down
+   to 0.06 V instead of stopping one drop below vdd (slow, code 8, design
+   run). The kit's model of that diode carries about 8 kohm in series in
+   the forward direction (39 uA at 1 V), since it is written for reverse
+   bias. The rectifiers are now MOS switches.
+
+1.21 Diode-connected hv pmos dropped 0.7 V a stage
+   The same doubler on diode-connected sg13_hv pmos, each body at its
+   cathode, gave 1.55 V at slow with the gate at 1.54 V, and a two-stage
+   ladder driven by both drains gave 1.46 V and was still charging at
+   150 ns. Each diode dropped 0.65 V to 0.75 V at the drain's crest. The
+   lift is now a cross-coupled doubler whose switches are driven by the
+   opposite phase, with no diode drop.
+
+1.22 Lift too weak, then collapsed
+   With 4 um nmos and 8 um pmos and 0.3 pF coupling, the lift's clamped
+   nodes sagged to 0.77 V instead of vdd and lift reached 1.69 V at slow
+   after 300 ns. Lowering its resistor to the gate to draw more current
+   pulled the gate down to 1.30 V, because a lower gate gives a smaller
+   drain swing and so a lower lift. The devices are now 20 um and 40 um
+   with 1 pF coupling (lift 2.06 V at slow), and the lift resistor went
+   down only once the lift was that strong.
+
+1.23 Clamp with a sharp knee lost its corner step
+   A clamp whose sense stack draws under 1 uA (1 Mohm sense resistor) was
+   tried so that it would draw nothing at slow. At that current the hot
+   shunt's subthreshold leakage dominates and the clamp sat lower at slow
+   than at fast (DC runs of the clamp alone). The sense resistor stays at
+   200 kohm.
+
+1.24 Gate settled in 230 ns at slow
+   With the lift-fed gate on 30 kohm and an hv pmos hand-over switch, the
+   pump let go of the gate near 1.2 V and the lift took it the rest of the
+   way with a 100 ns time constant (startup bench at slow). An lv pmos
+   switch lets go only once lift is within 0.4 V of the pump, and a
+   20 kohm lift resistor brings the gate up in 165 ns at slow and 175 ns at
+   slow_cold. A 2 pF gate capacitor settled in 105 ns but cost 0.2 dB at
+   slow through the gate's larger ripple, and smaller pump capacitors
+   saved only 0.17 mW at tt and took 215 ns at slow_cold.
+
+1.26 Hand-over switch over its gate rating at fast
+   The lv pmos between the pump and the gate had its gate on lift, and in
+   the stress search run at fast its gate stood 1.68 V above its source
+   (1.048 of the rating), while lift was up and the pump's output was low.
+   An hv pmos there lets go too early and took 215 ns to 240 ns to settle
+   at slow. The lv switch now takes lift through 100 kohm, and one lv pmos
+   diode to the pump's output caps its gate. Two diodes in series still
+   allowed 1.63 V at -20 C.
+
+1.25 Output at slow after the repairs (three new attempts)
+   With the deep n-well on its resistor, the chokes on their own DC
+   resistance, the lift-fed gate and the driver at 52 % to 54 % duty, the
+   signal path at slow and code 8 gives +8.59 dBm and 24.6 % PAE (design
+   run, 400 ns). The first new attempt raised the cascode gate by 0.1 V
+   (+8.74 dBm, 24.5 %), the second lowered the turns ratio to 1.15
+   (+8.73 dBm, 24.0 %), and the third widened the switch and cascode by
+   1.2 with the driver scaled (+8.88 dBm, 23.8 %). Larger chokes lowered
+   the output. Width and turns ratio together give +9.16 dBm and 23.8 %,
+   and that pair was taken (doc/sizing.rst, section 7).
+
 2. Driver
 ---------
 
@@ -216,6 +278,25 @@ fix that went in. The runs are schematic runs at the corner named.
    at tt but raised the overlap at fast to 10.8 ps. The final nmos went
    from 4/7 to 2/3 of the pmos, which gives 8.3 ps. Pre-stages skewed to
    the nmos gave 20.7 ps and were dropped.
+
+2.10 Pre-stage short of the rail at slow
+   The 20 um pmos pre-stage into the 140 um final stage left its output
+   swinging 0.04 V to 0.88 V at slow with 41 % of the period above vdd/2,
+   so each switch gate stood high for 59 % of the period and both switches
+   conducted together. The pre-stage pmos is now 26 um and the final nmos
+   half the final pmos, which gives 52 % to 54 % at every corner (driver
+   bench).
+
+2.11 Complement path off at slow_cold
+   With the 0.65 um and 1.3 um pass gate, its output had edges near 150 ps
+   and gate_n's duty ran 4 % to 5 % above slow at slow_cold. The pass gate
+   is now 1.2 um and 2.3 um, with the first inverter of the true path at
+   2 um and 4 um to keep the skew between the paths.
+
+2.12 Wider second stage stalled the complement path
+   A 4 um and 8 um second stage on the old pass gate left gate_n swinging
+   only 0.72 V to 0.84 V at slow, the failure of the 1.5 times scaled
+   chain. The pass gate must grow with the stage that it drives.
 
 3. Calibration path
 -------------------
@@ -361,3 +442,19 @@ fix that went in. The runs are schematic runs at the corner named.
    buffers, and the 16 um switch couples the strobe's swing of its source
    and drain into it. A stronger last buffer on the two large trim lines is
    the fix, and it is not made yet (signoff/pending, trim_kick).
+
+4.14 Driver duty quantised by the time step
+   Averaging a thresholded gate waveform gave overlaps in whole
+   picoseconds, because the driver bench steps at 2 ps. Duty and overlap
+   are now taken from interpolated crossing times over ten periods.
+
+4.15 Ring frequency measure failed in the tank bench
+   ``meas ac when zmag=zpk`` failed at most codes and corners, so the ring
+   frequencies went missing. The bench now takes the sweep point of the
+   largest impedance, on a 5 MHz grid.
+
+4.16 Temperature in an inductor's parameters
+   The first choke model took its resistance's temperature from
+   ``temper`` in a parameter, which turned the inductors into behavioural
+   sources. The model now uses resistor temperature coefficients, solved
+   so that Q is 15 at -20 C, 27 C and 85 C.

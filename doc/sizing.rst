@@ -47,6 +47,66 @@ same runs at 7 ohm a turns ratio of 1.3 gave 11.4 dBm at 51.7 % against
 7 ohm switches the network reaches zero-voltage switching with about 0.85 pF
 on each drain, and draws 30 mW to 34 mW at tt.
 
+1.1 Drain chokes
+~~~~~~~~~~~~~~~~
+
+Each drain choke is modelled as an octagonal spiral on TopMetal2, the kit's
+thickest metal (3 um), with a fixed trace of 15 um, a space of 2.1 um (the
+minimum of the kit's inductor cell) and an inner diameter half the outer.
+The turns follow from the inductance through the modified Wheeler
+expression for an octagon, L = 2.25 mu0 n^2 d_avg / (1 + 3.55 rho), from
+Mohan and others, "Simple accurate expressions for planar spiral
+inductances" (IEEE JSSC, 1999). Their current-sheet expression agrees
+within 1.2 % from 6 nH to 12 nH. The winding's length is n times the
+octagon perimeter at the mean diameter (3.314 d_avg). The DC resistance
+adds that length at the TopMetal2 sheet resistance (11 mohm per square, a
+line width delta of -0.14 um), a TopMetal1 crossing of the winding's width
+at 18 mohm per square, and a 7 by 7 TopVia2 array at each end of it at
+1.1 ohm a via. These target values and the sheet's temperature coefficient
+of 3800 ppm/K come from the SG13G2 Process Specification, sections 2.13
+and 2.14, measured at 27 C (section 1.2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductance
+     - Turns
+     - Outer diameter
+     - Length on TopMetal2
+     - DC resistance at 27 C
+   * - 6 nH
+     - 4.53
+     - 301 um
+     - 3.39 mm
+     - 2.68 ohm
+   * - 8 nH
+     - 4.98
+     - 332 um
+     - 4.11 mm
+     - 3.23 ohm
+   * - 10 nH
+     - 5.36
+     - 358 um
+     - 4.77 mm
+     - 3.72 ohm
+   * - 12 nH
+     - 5.69
+     - 381 um
+     - 5.39 mm
+     - 4.19 ohm
+
+From 4 nH to 16 nH the resistance follows 2.682 ohm times (L / 6 nH) to the
+power 0.643 within 0.4 %, and the model ``pa_inductor`` uses that form. At
+6 nH the winding gives 2.68 ohm at tt, 3.27 ohm at slow (85 C) and 2.20 ohm
+at -20 C, against the 6.1 ohm to 6.3 ohm that the series Q 15 model held
+down to DC. The model puts that resistance in series with the inductance
+and a branch of an inductor across a resistor, with its corner at 3 f0,
+which carries the rest of the resistance at f0. The branch resistor's
+temperature terms are solved so that Q stays 15 at -20 C, 27 C and 85 C,
+and the inductance at f0 then moves by 0.4 % or less from 27 C. The metal's
+process spread (7.5 to 14.5 mohm per square) and the spiral's capacitance
+are not in the model.
+
 2. Switch stack
 ---------------
 
@@ -259,16 +319,126 @@ did not finish within the bench's 10 minutes.
 3. Cascode gate bias
 --------------------
 
-With the gate at vdd the stack at slow drives the drain to only 1.41 V, so
-the drain bootstrap alone cannot start (design run, ideal drive). The
-start-up pump is kept, and the gate node is fed by the rectified drain peak
-and the pump, each through its own resistor, and held by three sg13_lv
-pmos diodes in series, each in its own n-well. The clamp holds the gate
-near 1.55 V at slow and near 1.65 V at fast, where the switch node then
-peaks at 1.42 V (signal path at code 8, design run). Two sg13_hv diodes were
-tried first and held 1.75 V to 2.3 V, too soft for the fast corner. Three
-lv nmos diodes held the same levels but put the whole gate voltage on the
-top diode's body (doc/failures.rst, 1.11).
+Each cascode gate takes its bias from its own core's drains. A
+cross-coupled doubler (``pa_lift``) couples each drain's swing through
+1 pF onto a node that an hv nmos clamps to vdd, and an hv pmos switched by
+the opposite phase passes its crest to the lift node with no diode drop.
+Lift then sits near vdd plus about 0.8 of the drain's swing, and feeds
+each gate through 20 kohm into a 3 pF hold. A shunt clamp sets the gate's
+level. Two 0.5 um sg13_lv pmos sense the gate through 200 kohm and turn on
+a 200 um sg13_hv nmos shunt, so the level moves little with the lift's
+current. For equal current the clamp sits about 0.13 V lower at fast than
+at slow (DC runs of the clamp alone), and this sets the gate window.
+
+The start-up pump on the switch gate drive stays, but now reaches the gate
+through an lv pmos switch whose gate is the lift node. The switch opens
+once lift is within about 0.4 V of the pump's output, and in steady state
+the pump's resistor carries no current. Its gate takes lift through
+100 kohm and is held within one diode drop of the pump's output, because
+lift can stand well above that output while the drive starts or stops. The following table gives the DC
+current of each path into the gate (startup bench at 250 ns in ``signoff
+run signoff/lastune.toml``, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate (V)
+     - From lift (uA)
+     - From the pump (uA)
+     - Settled (ns)
+   * - tt
+     - 1.61
+     - 27.4
+     - 0.19
+     - 65
+   * - slow
+     - 1.65
+     - 11.1
+     - 0.04
+     - 160
+   * - slow_cold
+     - 1.87
+     - 11.9
+     - 0.03
+     - 165
+   * - fast
+     - 1.50
+     - 46.4
+     - 0.05
+     - 50
+
+A signal-path design run with the pump's path cut by an ideal switch at
+150 ns gives +9.156 dBm in both runs at slow, code 8, and +12.94 dBm in
+both at fast, code 0 (300 ns runs on the final cells), so the pump only
+starts the gate. At fast, code 0, the switch node then peaks at 1.43 V with
+the gate at 1.50 V, against 1.68 V with the gate at 1.66 V held by the
+earlier diode clamp and the well on its resistor.
+
+The following were tried first and failed (doc/failures.rst, 1.19 to 1.23).
+A doubler referenced to vdd on the kit's p+/n-well diodes did not pump,
+because that diode carries about 8 kohm in series forward (39 uA at 1 V for
+5 um by 5 um). On diode-connected sg13_hv pmos the same doubler gave
+1.55 V at slow and a two-stage ladder 1.46 V, since each diode dropped
+0.65 V to 0.75 V. The cross-coupled doubler with 4 um nmos and 8 um pmos
+let its clamped nodes sag to 0.77 V, and with a lower lift resistor the
+loop fell into its low state (gate 1.30 V at slow), because a lower gate
+gives a smaller swing and a lower lift. A clamp with a sharper knee (sense
+current under 1 uA) lost the slow-to-fast step, since the hot shunt's
+subthreshold leakage then dominates.
+
+The isolated well's deep n-well now hangs on 20 kohm. The following table
+gives the stack bench (core at code 8, drains forced to the tuned
+half-sine, run by hand on the schematic) at slow for the landed core, the
+same core with only the well changed, and the final core, and the final
+core at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Corner
+     - Capacitance (pF)
+     - Conductance (mS)
+     - Stack loss (mW)
+   * - As landed
+     - slow
+     - 1.59
+     - 6.40
+     - 13.9
+   * - Deep n-well on 20 kohm
+     - slow
+     - 1.35
+     - 4.05
+     - 9.0
+   * - Final (384 um under 768 um, lift)
+     - slow
+     - 1.77
+     - 6.30
+     - 13.4
+   * - Final
+     - tt
+     - 1.78
+     - 6.24
+     - 13.8
+   * - Final
+     - slow_cold
+     - 1.88
+     - 6.76
+     - 14.3
+   * - Final
+     - fast
+     - 1.79
+     - 6.22
+     - 14.0
+
+The well's resistor takes 0.24 pF and 2.35 mS off each drain. The wider
+stack and the lift's 1 pF coupling capacitors then add more than that
+back, which the output at slow pays for (section 7). Over power-up
+(startup bench) and over the whole cal run the p-well to deep n-well
+junction and the deep n-well to substrate junction stay within 30 mV of
+zero bias at every corner, and over the stop events at fast (the stop deck
+of the stress bench run by hand with the same measures) within 4 mV.
 
 4. Time step
 ------------
@@ -533,3 +703,106 @@ en rose.
 The bank's code inverters take their input from vdd_aux and their supply
 from vdd_pa, so the aux overshoot had set the stress figure (0.99 of the
 1.6 V rating across the MSB inverter's pmos).
+
+7. Signal path at slow
+----------------------
+
+The repairs were made one at a time on the signal path (driver, core,
+chokes, balun and load) at slow, code 8, in design runs without the
+calibration path (script ``sweep/design_runs/signal_path.py``). The first
+two rows ran 150 ns and the rest 400 ns, because the lift-fed gate takes
+about 200 ns to settle there. The following table gives the steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Pout (dBm)
+     - PAE (%)
+     - Drain efficiency (%)
+     - Drain at turn-on (V)
+   * - As landed
+     - 7.96
+     - 19.1
+     - 22.7
+     - 1.53
+   * - Deep n-well on 20 kohm
+     - 8.41
+     - 22.1
+     - 26.5
+     - 1.27
+   * - Chokes on their own DC resistance, lift-fed gate
+     - 8.91
+     - 24.4
+     - 29.1
+     - 1.60
+   * - Driver at 52 % to 54 % duty
+     - 8.54
+     - 24.6
+     - 30.1
+     - 1.36
+   * - lv hand-over switch, 20 kohm lift resistor
+     - 8.59
+     - 24.6
+     - 30.0
+     - 1.37
+
+The driver's duty fix trades output for efficiency on this core, as the
+ideal-drive runs of the plan predicted (higher duty gives more output and
+less efficiency). The remaining levers were then priced one at a time
+against the last row, which gives the following width table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Pout (dBm)
+     - PAE (%)
+     - Driver (mW)
+   * - None (320 um under 640 um, turns ratio 1.3, 6 nH chokes)
+     - 8.59
+     - 24.6
+     - 5.07
+   * - Gate 0.1 V higher (0.3 um clamp sense)
+     - 8.74
+     - 24.5
+     - 5.11
+   * - Chokes of 8 nH at their derived resistance (250 ns runs)
+     - -0.08 dB
+     - +0.14
+     -
+   * - Chokes of 10 nH (250 ns runs)
+     - -0.19 dB
+     - -0.23
+     -
+   * - Turns ratio 1.15
+     - 8.73
+     - 24.0
+     - 5.04
+   * - Turns ratio 1.45
+     - 8.20
+     - 23.7
+     - 5.09
+   * - Switch and cascode 1.2 times wider, wfinal 100u
+     - 8.88
+     - 23.8
+     - 5.79
+   * - Switch and cascode 0.8 times as wide, wfinal 67u
+     - 8.01
+     - 24.5
+     - 4.30
+   * - Width 1.2 times and turns ratio 1.15
+     - 9.16
+     - 23.8
+     - 5.76
+
+No lever raises both the output and the PAE. The raised gate also brings
+the switch node at fast, code 0, to 1.52 V and the start-up at slow to
+175 ns, so it was not taken. The last row was taken, because it is the only
+one that reaches the specification's output at slow. It draws 50.3 mW at tt
+on the signal path at code 0 (41.8 mW amplifier, 8.5 mW driver), inside the
+55 mW row. It costs 0.8 points of PAE at slow. In cal the search settles
+on code 4 at slow with +9.13 dBm and 23.5 % PAE. Neither the +9.5 dBm nor
+the 28 % PAE aimed at before extraction is reached, and the PAE at slow
+stays under the specification's 25 % on the schematic.
+
