@@ -32,15 +32,7 @@ vsense_load rf_out load 0
 rload     load    0      50
 cdone     done    0      20f
 
-* ---------------------------------------------------------------------------
-* Replicas of the gate's bias resistors
-* ---------------------------------------------------------------------------
-* The kit's resistor current can't be read in a control block, so each
-* path's current is its voltage over a replica's value at the corner.
-vrep_lift rep_lift 0     1
-xrep_lift rep_lift 0 0   rppd w=0.5u l=58u
-vrep_pump rep_pump 0     1
-xrep_pump rep_pump 0 0   rppd w=0.5u l=10u
+.include benches/gate_bias.inc
 
 .include benches/search.inc
 * signoff fills in $ROOT in the deck only, so the model stays here

@@ -139,7 +139,6 @@ let duty_n_pct=100*high_n/(10*per)
 let overlap_avg_ps=1e12*both/20
 let gate_high_v=(gp_high+gn_high-abs(gp_high-gn_high))/2
 let gate_low_v=(gp_low+gn_low+abs(gp_low-gn_low))/2
-let gate_rise_ps=1e12*(t_rise90-t_rise10)
 let gate_on_pct=100*(t_fall90-t_rise90)/(per/2)
 
 * supply power
@@ -187,7 +186,7 @@ let turnoff_ramp_ns=(turnoff_ramp_ns+1e9*ramp_en-abs(turnoff_ramp_ns-1e9*ramp_en
 print duty_p_pct duty_n_pct
 print overlap_rise_ps overlap_fall_ps overlap_avg_ps delay_ps
 print rise_p_ps fall_p_ps rise_n_ps fall_n_ps
-print gate_high_v gate_low_v gate_rise_ps gate_on_pct
+print gate_high_v gate_low_v gate_on_pct
 print pdrv_mw
 print rf_on_delay_ns rf_off_hi_ns rf_off_lo_ns
 print turnoff_stop_hi_ns turnoff_stop_lo_ns turnoff_stop_ns turnoff_en_ns

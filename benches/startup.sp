@@ -25,15 +25,7 @@ xdut rf_in en rf_out clk rst_n vdd_pa vdd_drv vdd_aux 0
 vsense_load rf_out load 0
 rload     load    0      50
 
-* ---------------------------------------------------------------------------
-* Replicas of the gate's bias resistors
-* ---------------------------------------------------------------------------
-* The kit's resistor current can't be read in a control block, so each
-* path's current is its voltage over a replica's value at the corner.
-vrep_lift rep_lift 0     1
-xrep_lift rep_lift 0 0   rppd w=0.5u l=58u
-vrep_pump rep_pump 0     1
-xrep_pump rep_pump 0 0   rppd w=0.5u l=10u
+.include benches/gate_bias.inc
 
 * ---------------------------------------------------------------------------
 * Run

@@ -22,7 +22,7 @@ XRDNW dnw vdd vss        rppd w=0.5u l=39u                   ; 20 kohm, the well
 CDNW  dnw vss            20f                                 ; wiring, estimate
 
 * gate bias
-XRTOP lift bias vss      rppd w=0.5u l=39u                   ; 20 kohm, 11 uA at slow, gate settled within 165 ns
+XRTOP lift bias vss      rppd w=0.5u l=39u                   ; 20 kohm, 17 uA at slow, gate settled within 165 ns
 XMHO  pmid hand boost boost sg13_lv_pmos w=10u l=0.13u ng=2  ; lv, so it opens only once lift is within 0.4 V of boost
 XRHO  lift hand vss      rhigh w=0.5u l=37u                  ; 100 kohm
 XDHO  boost boost hand hand sg13_lv_pmos w=1u l=0.13u       ; one drop caps the switch's gate at boost plus 0.8 V at fast

@@ -465,8 +465,8 @@ the findings on the core, driver and chokes.
      - Cross-coupled hv doubler on both drains (lift) feeds the gates
        through 20 kohm, the pump reaches the gate through an lv pmos switch
        that opens once lift is up (doc/sizing.rst, section 3).
-     - cal prints each path's DC current into the gate: from lift 27.9 uA
-       at tt, 11.3 uA at slow, 11.6 uA at slow_cold and 46.7 uA at fast,
+     - cal prints each path's DC current into the gate: from lift 41.4 uA
+       at tt, 16.9 uA at slow, 17.2 uA at slow_cold and 69.3 uA at fast,
        from the pump 0.011 uA or less. Design run with the pump's path cut
        at 150 ns: +9.156 dBm in both runs at slow and +12.94 dBm in both at
        fast.

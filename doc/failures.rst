@@ -458,3 +458,10 @@ fix that went in. The runs are schematic runs at the corner named.
    ``temper`` in a parameter, which turned the inductors into behavioural
    sources. The model now uses resistor temperature coefficients, solved
    so that Q is 15 at -20 C, 27 C and 85 C.
+
+4.17 Gate current read on the wrong replica
+   The startup and cal benches read the lift path's current as its
+   voltage over a replica resistor, and the replica kept the 30 kohm of an
+   earlier lift resistor after the cell's went to 20 kohm, so the printed
+   currents were two thirds of the true ones. The replicas now live in one
+   include beside a note that they follow the cell's sizes.

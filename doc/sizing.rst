@@ -349,22 +349,22 @@ run signoff/lastune.toml``, schematic).
      - Settled (ns)
    * - tt
      - 1.61
-     - 27.4
+     - 40.6
      - 0.19
      - 65
    * - slow
      - 1.65
-     - 11.1
+     - 16.4
      - 0.04
      - 160
    * - slow_cold
      - 1.87
-     - 11.9
+     - 17.7
      - 0.03
      - 165
    * - fast
      - 1.50
-     - 46.4
+     - 68.9
      - 0.05
      - 50
 

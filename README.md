@@ -39,7 +39,7 @@ The following table gives the specification's rows as measured by `signoff run s
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 9 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. At slow it settles on code 4 after 11 steps with 34.6 mW in all, at slow_cold on code 11 and at fast on code 0. Each cascode gate is fed from the drains' doubler alone once started: cal prints 27.9 uA into the gate from that path at tt, 11.3 uA at slow, 11.6 uA at slow_cold and 46.7 uA at fast, and 0.011 uA or less from the start-up pump, with the gate at 1.61 V, 1.65 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.13 dB on the schematic, and the PAE there is 1.5 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from `signoff run signoff/lastune.toml` on the working tree that was committed, and CI's run on a clean clone repeats the same decks.
+At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 9 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. At slow it settles on code 4 after 11 steps with 34.6 mW in all, at slow_cold on code 11 and at fast on code 0. Each cascode gate is fed from the drains' doubler alone once started: cal prints 41.4 uA into the gate from that path at tt, 16.9 uA at slow, 17.2 uA at slow_cold and 69.3 uA at fast, and 0.011 uA or less from the start-up pump, with the gate at 1.61 V, 1.65 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.13 dB on the schematic, and the PAE there is 1.5 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from `signoff run signoff/lastune.toml` on the working tree that was committed, and CI's run on a clean clone repeats the same decks.
 
 The code sweep in doc/ (`make sweep`, schematic, doc/sizing.rst section 5) was made on the retuned circuit before the repairs of the core, driver and chokes, and has not been run again. On that circuit it found the PAE optimum at code 7 at tt, 10 at slow, 5 at slow_cold and 7 at fast, while det peaked at code 0, 8, 0 and 1, and no code switched at zero voltage.
 
