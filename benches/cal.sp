@@ -44,7 +44,7 @@ cdone     done    0      20f
 * ---------------------------------------------------------------------------
 * The run stops 40 ns after done rises, which leaves the 20 ns of settling
 * and the 40-period window (16.4 ns) that the post needs. A search that never
-* finishes runs to 1.3 us, and the post then fails.
+* finishes runs to 1 us, and the post then fails.
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,7 +57,7 @@ save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc
 + l.xdut.xchp.xl.l1#branch l.xdut.xchn.xl.l1#branch l.xdut.xbal.lpri#branch
 + @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
 stop when v(done) > 0.6
-tran 8p 1300n
+tran 8p 1000n
 let done_at=time[length(time)-1]
 let done_ns=done_at*1e9
 print done_ns

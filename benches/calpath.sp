@@ -85,7 +85,7 @@ resume
 meas tran rail   find v(vdd_aux) at=$&run_end
 meas tran done_v find v(done)    at=$&run_end
 let half = 0.5*rail
-meas tran first_step when v(code0)=$&half rise=1 td=50n
+meas tran first_step when v(code3)=$&half fall=1 td=50n
 if done_v > half
   let done_ns = (done_at - 30n)*1e9
   let first_step_ns = (first_step - 30n)*1e9

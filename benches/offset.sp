@@ -11,7 +11,7 @@ save v(better) v(vdd) v(best)
 
 * Untrimmed offset, bisection on the step between the two samples
 * A decision left between the rails, or a result at either end of the range, prints no figure.
-* The window holds the trim's fixed part (about -5 mV at tt) and four sigma
+* The window holds the trim's fixed part (about +5 mV at tt) and four sigma
 * of mismatch on either side, and 7 steps resolve 0.6 mV, which adds
 * under 1 % to a sigma of 3 mV.
 set low     = -0.04

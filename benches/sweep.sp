@@ -39,11 +39,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
-+ v(xdut.det) v(xdut.drain_p) v(xdut.gate_p)
-tran 8p 160n
-meas tran det_v avg v(xdut.det) from=144n to=160n
-meas tran out_pp_v pp v(rf_out) from=150n to=160n
++ v(xdut.det) v(xdut.drain_p) v(xdut.drain_n) v(xdut.gate_p)
+* The gate settles within about 220 ns at slow, and det then moves by under
+* 0.1 mV a window, so 300 ns leaves two settled windows at every corner.
+tran 8p 300n
+meas tran det_v avg v(xdut.det) from=284n to=300n
+meas tran out_pp_v pp v(rf_out) from=290n to=300n
 wrdata sweep.dat v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
-+ v(xdut.det) v(xdut.drain_p) v(xdut.gate_p)
++ v(xdut.det) v(xdut.drain_p) v(xdut.drain_n) v(xdut.gate_p)
 .endc
 .end

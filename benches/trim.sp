@@ -34,6 +34,11 @@ repeat 6
   let weight = $weight/2
   set weight = "$&weight"
 end
+* The logic adds one unit after the last bit, so that equal holds are called worse
+if $code < 63
+  let code_plus = $code + 1
+  set code = "$&code_plus"
+end
 let trim_code = $code
 print trim_code
 
@@ -61,10 +66,10 @@ repeat 8
 end
 let result = ($low + $high)/2
 if $resolved = 0
-  echo offset bench: the comparator did not resolve a trim decision
+  echo trim bench: the comparator did not resolve a trim decision
 else
   if abs(result) > 0.0049
-    echo offset bench: the trimmed switching point lies outside +-5 mV
+    echo trim bench: the trimmed switching point lies outside +-5 mV
   else
     let trimmed_mv = result*1e3
     print trimmed_mv

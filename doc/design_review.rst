@@ -497,3 +497,86 @@ the findings on the core, driver and chokes.
      - Duty at fast read against overlap in the driver bench.
      - driver bench at fast: 51.4 % duty with 5.7 ps of overlap a
        transition.
+
+The same round read the calibration on the repaired circuit. Its findings
+were closed by the code sweep (doc/sizing.rst, section 5), the logic's
+bench (rtl/hill_climb_tb.sv, run by ``make test``), the trim bench and a
+sign-off run. The following table gives them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and outcome
+   * - 37
+     - The detector's optimum and the PAE optimum sat at opposite ends of
+       the range at tt (ideal drive).
+     - Serious
+     - Detector kept at rf_out, decided from the code sweep of the
+       repaired circuit with its real driver.
+     - Code sweep at every corner, 300 ns a code: Pout, PAE and det all
+       peak at code 0 at tt, slow, slow_cold and fast, so det's maximum is
+       the PAE optimum at every corner. Design runs without the fixed
+       drain capacitor move the PAE optimum to about code 3 at tt and slow
+       while det stays at code 0, and lose 0.16, 0.33 and 0.14 points of
+       PAE at tt, slow and fast, since the bank's on bits are lossier than
+       the fixed MIM capacitor. The fixed part stays. No other detector
+       node was tried.
+   * - 38
+     - The climb ran to the end of the range at tt in 9 steps.
+     - Serious
+     - Climb that keeps the range where the optimum can lie, with two-code
+       steps while three or more codes are left and single steps after,
+       the codes above mid-scale entered at 11, at most six samples.
+     - Logic bench in Icarus (``make test``): 58 cases, every
+       single-peaked curve (peaks at each code, plain and skewed) within 6
+       steps, monotone falling and rising 5 steps each, flat ends on code
+       8, abort and reset cases. calpath bench by hand at tt, the
+       transistor-level calibration path with the logic in d_cosim on a
+       stand-in output falling or rising monotonically (0.001 dB a code
+       squared about code -15 or 30): code 0 at 562 ns and code 15 at
+       552 ns after en. cal at every corner: 5 steps to code 0, done at
+       592 ns to 602 ns after power-up. The tt optimum stays at code 0 (finding 37), since
+       placing it near mid-scale costs PAE.
+   * - 39
+     - CI missed its budget even with every bench at its cap.
+     - Serious
+     - Shorter climb (finding 38), stress search run cut with it, one CPU
+       budget table in the README with a line for every bench, built or
+       owed.
+     - cal: 6.4, 7.6, 7.9 and 10.4 CPU minutes at tt, slow, slow_cold and
+       fast (each alone by ``signoff sim``), done at 592 ns to 602 ns
+       against 822 ns to 952 ns before. stress at fast: 13.1 CPU minutes
+       against 17.8. The stack bench finishes at slow_cold in 1.5 CPU
+       minutes (by hand: 1.88 pF, 6.76 mS). README table: 99.4 CPU minutes
+       built and 180.6 with every owed bench.
+   * - 41
+     - The trim range was lopsided at slow_cold (-23.1 mV to +14.6 mV).
+     - Minor
+     - Local two-inverter drivers on every trim switch gate, sized a unit
+       at a time, fixed part 25 units instead of 32, 38 never-on units,
+       units 0.85 um long (doc/failures.rst, 3.16 and 3.17).
+     - Trim runs by hand, codes 0, 32 and 63: -24.9 mV to +29.3 mV at tt,
+       -21.6 mV to +24.3 mV at slow, -16.2 mV to +18.8 mV at slow_cold and
+       -28.6 mV to +35.2 mV at fast, so three sigma of the 5 mV untrimmed
+       offset is covered on both sides at every corner. The unit is
+       0.56 mV to 1.01 mV (signoff/pending, trim_unit). Trim bench over 30
+       mismatch samples at tt, with the unit the logic adds after the last
+       bit: residual mean +0.51 mV, sigma 0.26 mV, worst +0.96 mV, trim
+       codes 19 to 33 (design run, sweep/design_runs/trim_samples.py). The
+       30 samples at slow_cold, run before that unit was added, gave a
+       residual of -0.27 mV mean and 0.20 mV sigma. offset bench at tt:
+       untrimmed sigma 3.29 mV. stress at fast: the trim lines are no
+       longer the worst devices (0.93 on the LSB switch), and the worst of
+       the amplifier is 0.953 on the comparator's SR latch.
+   * - 42
+     - The model must carry det drift.
+     - Minor
+     - Settled sweep rerun with det drift per code.
+     - Code sweep at every corner: det drift between the last two
+       40-period windows is 0.001 mV or less at tt and under 0.07 mV at
+       slow, slow_cold and fast, in each corner's table for the model.

@@ -157,7 +157,8 @@ fix that went in. The runs are schematic runs at the corner named.
    output's maximum inside the range. The output would then change by under
    0.05 dB between neighbouring codes, far below the detector's resolution
    (design-review finding 22), and the search would stop on noise rather
-   than on the optimum. The row stays open (signoff/pending).
+   than on the optimum. The row stayed open until the two-code climb
+   (3.13) met it with 5 steps at tt.
 
 1.20 Doubler on the kit's p+/n-well diodes did not pump
    A doubler from the drain, referenced to vdd, was first built on two
@@ -365,6 +366,48 @@ fix that went in. The runs are schematic runs at the corner named.
    the hold capacitance, and it was held 47 mV low at slow_cold. The holds
    track through the whole wait instead.
 
+3.13 Single-code climb took 9 steps on a monotone curve
+   The climb moved one code a step from code 8 and reversed once, so a
+   curve falling toward code 0 took 9 steps against the 6 of the
+   search_steps row (1.19). The climb now keeps the range of codes where
+   the optimum can still lie, steps two codes while three or more are left
+   on the side it moves to and one code otherwise, and stops when only the
+   best code is left. cal at tt takes 5 steps to code 0.
+
+3.14 Reversal to code 10 cost seven steps
+   A first form of the two-code climb tried code 6, then on a worse sample
+   reversed to code 10. An optimum at code 2, 12 or 14 then took 7 steps
+   (8, 6, 10, 12, 14, 13, 11, 12 for code 12), and a search over every
+   single-peaked curve in the logic's bench showed that any climb trying 6
+   and then 10 needs 7 steps somewhere. The seven codes above mid-scale are
+   entered at code 11 instead.
+
+3.15 Equal holds ran a flat curve to the end
+   The trim stops where the now side just wins, so equal holds were called
+   better after the trim, and a flat curve climbed 8, 6, 4, 2, 1, 0. The
+   logic now adds one trim unit after the last bit, so a code must beat the
+   best by up to one unit to be taken, and a flat curve ends on code 8.
+
+3.16 Trim switch gates sagged at the strobe
+   Each trim switch's gate was held only by the logic's buffer, while the
+   fixed part's switch had its gate on vdd. The tail's fall at the strobe
+   pulled the MSB's gate down through its channel, which weakened the MSB
+   by about 6 units at tt, left -6.2 mV of offset at code 32, and made the
+   trim run backwards from code 31 to 32 (-3.44 mV to -6.19 mV). It also
+   kicked the MSB's trim line to 1.58 V (0.987 of its rating at fast).
+   Each switch now has a local two-inverter driver whose last stage has a
+   0.25 um pmos for each unit, and the fixed switch has the same driver.
+   Code 32 then reads -0.94 mV at tt with the fixed part unchanged.
+
+3.17 A fixed part of 32 units left the positive side short
+   The switching point follows the log of the width ratio, so with the
+   drivers in place and a fixed 32 the range was -39.4 mV to +27.1 mV at
+   tt and -22.9 mV to +15.7 mV at slow_cold. A fixed part of 25 with 38
+   never-on units (63 drains a side) balances the sides. Longer units
+   shrink the unit by less than their W/L suggests (0.67 um to 0.78 um
+   cut the span at slow_cold by 5.5 %), and at 0.9 um the negative side at
+   slow_cold fell to -15.3 mV, so the units are 0.85 um long.
+
 4. Benches and measurement
 --------------------------
 
@@ -465,3 +508,22 @@ fix that went in. The runs are schematic runs at the corner named.
    earlier lift resistor after the cell's went to 20 kohm, so the printed
    currents were two thirds of the true ones. The replicas now live in one
    include beside a note that they follow the cell's sizes.
+
+4.18 Unknown outputs misread in the logic bench
+   Icarus Verilog's $isunknown returned 1 on known outputs read through the
+   module's ports. The logic bench tests each output's reduction XOR
+   against x instead, and a run that forced done to Z for 30 ns showed
+   that it is caught.
+
+4.19 Logic bench curves below the comparator's resolution
+   The first skewed curves of the logic bench fell by 0.3 mV a code squared
+   on their shallow side, less than the 0.5 mV trim unit of the bench's
+   comparator, and three cases ended one code off. The shallow side now
+   falls by 0.6 mV a code squared.
+
+4.20 Code sweep not settled at 160 ns
+   The sweep ran 160 ns a code, and at slow and slow_cold det still moved
+   by about 10 mV between the last windows (4.7). With the repaired core
+   the gate settles within about 220 ns at slow, code 8, and the sweep now
+   runs 300 ns a code, which leaves det drift under 0.07 mV at every code
+   and corner.

@@ -563,13 +563,16 @@ runs, cal took about 91 minutes (18 to 30 a corner), stability 52, stress 38
 ------------------
 
 The code sweep (``make sweep``, schematic) holds each of the 16 codes at
-each corner for 160 ns with the whole amplifier, calibration path included,
+each corner for 300 ns with the whole amplifier, calibration path included,
 and takes its figures over the last 40 periods. Its tables and plots are
-doc/code_sweep_CORNER.csv and .png. The run used the final signal path and
-detector, with the comparator's earlier trim units, which carry no signal
-while the trim pins are held. The following table gives, at each corner,
-the code of highest PAE and the figures there, the code of highest det, and
-det's step to the neighbouring codes of the optimum.
+doc/code_sweep_CORNER.csv and .png. The gate settles within about 220 ns at
+slow, code 8 (a 480 ns run of the same deck), so det drift, the change of
+det between the last two 40-period windows, is below 0.07 mV at every code
+and corner. The run used the repaired core, driver and chokes with the
+benches' present drive and tolerances, and the comparator's trim pins held.
+The following table gives, at each corner, the code of highest PAE and the
+figures there, the code of highest det, and det's step to the neighbouring
+code.
 
 .. list-table::
    :header-rows: 1
@@ -580,55 +583,97 @@ det's step to the neighbouring codes of the optimum.
      - PAE there (%)
      - Drain at turn-on there (V)
      - det maximum
-     - det to neighbours (mV)
+     - det to code 1 (mV)
+     - PAE over the range (%)
      - Largest det drift (mV)
    * - tt
-     - 7
-     - 10.41
-     - 23.8
-     - 1.61
      - 0
-     - 1.5, 1.8
-     - 0.7
+     - 11.46
+     - 28.06
+     - 1.42
+     - 0
+     - 3.4
+     - 26.38 to 28.06
+     - 0.001
    * - slow
-     - 10
-     - 7.90
-     - 19.0
-     - 1.60
-     - 8
-     - 0.4, 0.9
-     - 11.1
-   * - slow_cold
-     - 5
-     - 9.40
-     - 24.3
-     - 1.63
      - 0
-     - 3.0, 2.7
-     - 10.4
+     - 9.23
+     - 23.75
+     - 1.30
+     - 0
+     - 2.3
+     - 21.95 to 23.75
+     - 0.020
+   * - slow_cold
+     - 0
+     - 10.48
+     - 27.67
+     - 1.39
+     - 0
+     - 4.2
+     - 25.13 to 27.67
+     - 0.029
    * - fast
-     - 7
-     - 11.92
-     - 25.8
-     - 1.56
-     - 1
-     - 1.0, 1.6
-     - 0.2
+     - 0
+     - 12.77
+     - 30.01
+     - 1.47
+     - 0
+     - 1.6
+     - 28.85 to 30.01
+     - 0.066
 
-The PAE optimum lies inside codes 1 to 14 at every corner and within two
-codes of mid-scale at tt, but the PAE moves by only 0.5 to 1 point over the
-whole range, and the output by 0.1 dB to 0.4 dB. No code brings the drain
-within 0.1 vdd of vss at turn-on: it sits between 1.1 V and 1.9 V at every
-code and corner, because the core presents about twice the capacitance
-that zero-voltage switching needs (section 2). det between the optimum and
-its neighbours is 0.4 mV to 3 mV, below three times the trimmed offset plus
-three sigma of noise, and at slow and slow_cold det still drifts by about
-10 mV between the last two windows at 160 ns, so the sweep is not settled
-there. det peaks two or more codes away from the PAE optimum at every corner
-(finding 4). The fast corner's codes 4 to 11 timed out on the first pass on
-a loaded machine and were run again alone.
-The sweep was run with the pulse drive and the tolerances that section 4
-replaced, and has not been run again since.
+Pout and PAE fall monotonically from code 0 to code 15 at every corner, so
+the PAE optimum and det's maximum coincide at code 0 everywhere. The output
+falls by 0.31 dB to 0.50 dB over the range and the PAE by 1.2 to 2.5
+points. At fast the PAE of codes 0 and 1 differs by 0.006 points, and det
+rises by 0.3 mV from code 1 to code 2, the only step against the trend in
+the four sweeps. No code brings the drain near vss at turn-on. It sits
+between 1.30 V and 1.90 V over the codes and corners and falls toward
+lower codes, so zero-voltage switching would need less capacitance than
+code 0 gives.
+
+The fixed drain capacitor (XCFX, 0.1 pF a drain) was removed in design runs
+of the same deck (``sweep/design_runs/held_codes.py``, codes 0, 3, 6, 9, 12
+and 15 at tt and slow, codes 0, 3 and 6 at slow_cold and fast) to see
+whether the optimum can be moved toward mid-scale. The following table
+compares each corner's best code of that variant with code 0 of the landed
+circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Landed, code 0: Pout (dBm), PAE (%)
+     - XCFX removed, code 0: Pout (dBm), PAE (%)
+     - XCFX removed, code 3: Pout (dBm), PAE (%)
+   * - tt
+     - 11.46, 28.06
+     - 11.51, 27.84
+     - 11.46, 27.90
+   * - slow
+     - 9.23, 23.75
+     - 9.25, 23.41
+     - 9.19, 23.42
+   * - slow_cold
+     - 10.48, 27.67
+     - 10.56, 27.66
+     - 10.47, 27.45
+   * - fast
+     - 12.77, 30.01
+     - 12.83, 29.75
+     - 12.78, 29.87
+
+Without XCFX the PAE peaks near code 3 at tt and slow and between codes 3
+and 6 at fast, while det still peaks at code 0 at every corner. The best
+PAE of the variant is 0.16 points lower at tt, 0.33 at slow and 0.14 at
+fast than the landed circuit's code 0, and equal at slow_cold. Code 3 carries
+about the same total capacitance as code 0 with XCFX, but as two bank bits
+switched on, and an on bit adds its series switch's resistance, while the
+fixed MIM capacitor adds none. The fixed part therefore stays. The tt
+optimum cannot be moved toward mid-scale without turning lossless fixed
+capacitance into lossy bank capacitance, which costs PAE at every corner
+and separates det's maximum from the PAE optimum.
 
 6. Rail damping
 ---------------

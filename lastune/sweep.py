@@ -20,7 +20,7 @@ from lastune.measure import MeasureError
 F0 = post_cal.F0
 PERIODS = post_cal.PERIODS
 CODES = list(range(16))
-WORKERS = 4
+WORKERS = 5
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
 
 CONFIG = "sweep/code_sweep.toml"
@@ -227,7 +227,7 @@ def write_plot(rows, best, corner):
     import matplotlib.pyplot as plt
 
     codes = [code for code in CODES if code in rows]
-    figure, (power_axis, det_axis) = plt.subplots(2, 1, figsize=(8, 5), dpi=100, sharex=True)
+    figure, (power_axis, det_axis, drain_axis) = plt.subplots(3, 1, figsize=(8, 7), dpi=100, sharex=True)
 
     # Pout and PAE
     power_axis.plot(codes, [rows[code]["pout_dbm"] for code in codes], "o-", color="tab:blue")
@@ -245,14 +245,22 @@ def write_plot(rows, best, corner):
     # det
     det_axis.plot(codes, [rows[code]["det_v"] for code in codes], "o-", color="tab:green")
     det_axis.set_ylabel("det (V)")
-    det_axis.set_xlabel("code")
     if best:
         det_axis.axvline(best["det_code"], color="tab:green", linestyle="--", linewidth=1)
         det_axis.axvline(best["pae_code"], color="tab:red", linestyle=":", linewidth=1)
         det_axis.annotate(f"det max, code {best['det_code']}", (best["det_code"], rows[best["det_code"]]["det_v"]),
                           textcoords="offset points", xytext=(5, -12), fontsize=8, color="tab:green")
-    det_axis.set_xticks(CODES)
     det_axis.grid(True, alpha=0.3)
+
+    # drain at turn-on and det drift
+    drain_axis.plot(codes, [rows[code]["drain_at_turn_on_v"] for code in codes], "o-", color="tab:purple")
+    drain_axis.set_ylabel("drain at turn-on (V)", color="tab:purple")
+    drift_axis = drain_axis.twinx()
+    drift_axis.plot(codes, [rows[code]["det_drift_mv"] for code in codes], "x-", color="tab:gray")
+    drift_axis.set_ylabel("det drift (mV)", color="tab:gray")
+    drain_axis.set_xlabel("code")
+    drain_axis.set_xticks(CODES)
+    drain_axis.grid(True, alpha=0.3)
 
     figure.tight_layout()
     figure.savefig(PLOT.format(corner=corner))
@@ -263,10 +271,7 @@ def write_plot(rows, best, corner):
 # Main
 # ---------------------------------------------------------------------------
 
-def sweep(corner):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        returncodes = dict(zip(CODES, pool.map(lambda code: simulate(code, corner), CODES)))
-
+def report(corner, returncodes):
     rows, failures = collect(returncodes, corner)
 
     best = None
@@ -295,6 +300,13 @@ def sweep(corner):
     return 0
 
 
+def sweep(corners):
+    runs = [(corner, code) for corner in corners for code in CODES]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        returncodes = dict(zip(runs, pool.map(lambda run: simulate(run[1], run[0]), runs)))
+    return max(report(corner, {code: returncodes[corner, code] for code in CODES}) for corner in corners)
+
+
 def main(arguments):
     if not os.path.exists(CONFIG):
         print(f"sweep failed: {CONFIG} does not exist (run from the project's root)", file=sys.stderr)
@@ -304,7 +316,7 @@ def main(arguments):
     if unknown:
         print(f"sweep failed: unknown corner {', '.join(unknown)} (known: {', '.join(CORNERS)})", file=sys.stderr)
         return 1
-    return max(sweep(corner) for corner in corners)
+    return sweep(corners)
 
 
 if __name__ == "__main__":

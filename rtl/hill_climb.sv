@@ -28,13 +28,13 @@ module hill_climb #(
     // go and are held once, 100 ns after go, for the whole trim. The trim
     // then takes 13 cycles when every vote ends after two strobes and ends
     // just as the climb is due, 250 ns after en and rf_on. A third strobe
-    // delays the climb.
+    // delays the climb. The longest climb takes six samples.
     localparam logic [3:0]           MID_CODE     = 4'd8;
     localparam logic [TRIM_BITS-1:0] MID_TRIM     = 1 << (TRIM_BITS - 1);
     localparam logic [4:0]           TRIM_START   = 5'd7;
     localparam logic [4:0]           CLIMB_START  = 5'd21;
     localparam logic [1:0]           TRACK_CYCLES = 2'd3;
-    localparam logic [3:0]           MAX_SAMPLES  = 4'd12;
+    localparam logic [3:0]           MAX_SAMPLES  = 4'd6;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -106,8 +106,9 @@ module hill_climb #(
     logic [TRIM_BITS-1:0] trim_bit,      trim_bit_next;
     logic [3:0]           samples,       samples_next;
     logic                 up,            up_next;
-    logic                 reversed,      reversed_next;
     logic                 finish,        finish_next;
+    logic [3:0]           range_low,     range_low_next;
+    logic [3:0]           range_high,    range_high_next;
     logic [3:0]           best_code,     best_code_next;
     logic [3:0]           target,        target_next;
     logic [3:0]           code_next;
@@ -133,55 +134,70 @@ module hill_climb #(
     assign decided      = votes_read == 2'd2 || strobes_read - votes_read == 2'd2;
     assign verdict      = votes_read == 2'd2;
 
-    logic last_trim_bit;
+    logic                 last_trim_bit;
+    logic [TRIM_BITS-1:0] trim_kept;
 
     assign last_trim_bit = trim_bit[0];
+    assign trim_kept     = verdict ? trim : trim & ~trim_bit;
 
     // -----------------------------------------------------------------------
     // Climb step
     // -----------------------------------------------------------------------
 
-    // The carry bit of a 5-bit step marks a code outside 0 to 15.
-    logic       take;
+    // range_low and range_high bound the codes where the optimum can still
+    // lie. Every sampled code but the best lies outside them, so no code is
+    // sampled twice and none is compared with its own held value.
     logic       first;
+    logic       take;
+    logic       rising;
+    logic       up_taken;
     logic [3:0] best_taken;
-    logic [4:0] ahead;
-    logic [4:0] behind;
-    logic [3:0] ahead_code;
-    logic [3:0] behind_code;
-    logic       ahead_valid;
-    logic       behind_valid;
+    logic [3:0] low_taken;
+    logic [3:0] high_taken;
     logic       last_sample;
 
-    assign first        = samples == 4'd0;
-    assign take         = first || verdict;
-    assign best_taken   = take ? code : best_code;
-    assign ahead        = up ? {1'b0, best_taken} + 5'd1 : {1'b0, best_taken} - 5'd1;
-    assign behind       = up ? {1'b0, best_taken} - 5'd1 : {1'b0, best_taken} + 5'd1;
-    assign ahead_code   = ahead[3:0];
-    assign behind_code  = behind[3:0];
-    assign ahead_valid  = !ahead[4];
-    assign behind_valid = !behind[4];
-    assign last_sample  = samples == MAX_SAMPLES - 4'd1;
-
-    logic       step_finish;
-    logic       step_reverse;
-    logic [3:0] step_target;
+    assign first       = samples == 4'd0;
+    assign take        = first || verdict;
+    assign rising      = code > best_code;
+    assign up_taken    = first ? up : rising;
+    assign best_taken  = take ? code : best_code;
+    assign last_sample = samples == MAX_SAMPLES - 4'd1;
 
     always_comb begin
-        step_finish  = 1'b0;
-        step_reverse = 1'b0;
-        step_target  = best_taken;
-        if (last_sample) begin
-            step_finish = 1'b1;
-        end else if (take && ahead_valid) begin
-            step_target = ahead_code;
-        end else if (!reversed && behind_valid) begin
-            step_reverse = 1'b1;
-            step_target  = behind_code;
-        end else begin
-            step_finish = 1'b1;
+        low_taken  = range_low;
+        high_taken = range_high;
+        if (!first) begin
+            if (verdict && rising) low_taken  = best_code + 4'd1;
+            else if (verdict)      high_taken = best_code - 4'd1;
+            else if (rising)       high_taken = code - 4'd1;
+            else                   low_taken  = code + 4'd1;
         end
+    end
+
+    // The next code is taken on the side of the best with more codes left,
+    // on a tie in the direction of travel, two codes away while three or
+    // more are left there and one away otherwise. The seven codes above
+    // mid-scale, left after a worse first step down, are entered at 11
+    // rather than 10, which keeps every optimum within six steps.
+    logic [3:0] below;
+    logic [3:0] above;
+    logic       step_up;
+    logic [3:0] span;
+    logic [3:0] stride;
+    logic       step_finish;
+    logic [3:0] step_target;
+
+    assign below       = best_taken - low_taken;
+    assign above       = high_taken - best_taken;
+    assign step_up     = above > below || (above == below && up_taken);
+    assign span        = step_up ? above : below;
+    assign step_finish = last_sample || span == 4'd0;
+    assign step_target = step_up ? best_taken + stride : best_taken - stride;
+
+    always_comb begin
+        if (span == 4'd7)      stride = 4'd3;
+        else if (span > 4'd2)  stride = 4'd2;
+        else                   stride = 4'd1;
     end
 
     // -----------------------------------------------------------------------
@@ -197,8 +213,9 @@ module hill_climb #(
         trim_bit_next      = trim_bit;
         samples_next       = samples;
         up_next            = up;
-        reversed_next      = reversed;
         finish_next        = finish;
+        range_low_next     = range_low;
+        range_high_next    = range_high;
         best_code_next     = best_code;
         target_next        = target;
         code_next          = code;
@@ -210,12 +227,13 @@ module hill_climb #(
 
         case (state)
             IDLE: begin
-                timer_next     = 5'd0;
-                samples_next   = 4'd0;
-                up_next        = 1'b1;
-                reversed_next  = 1'b0;
-                finish_next    = 1'b0;
-                best_code_next = MID_CODE;
+                timer_next      = 5'd0;
+                samples_next    = 4'd0;
+                up_next         = 1'b0;
+                finish_next     = 1'b0;
+                range_low_next  = 4'd0;
+                range_high_next = 4'd15;
+                best_code_next  = MID_CODE;
                 if (go) state_next = WAIT;
             end
 
@@ -244,18 +262,22 @@ module hill_climb #(
             // so the bit stays set to add width on the best side. The next
             // bit is strobed on the same held values, since both holds
             // carry the one settled det.
+            //
+            // One unit is added after the last bit, so that equal holds are
+            // called worse. The climb then moves only on a real gain and
+            // stays at mid-scale on a flat curve instead of running to an end.
             TRIM_STROBE: begin
                 votes_next   = votes_read;
                 strobes_next = strobes_read;
                 if (!decided) begin
                     strobe_enable_next = 1'b1;
                 end else begin
-                    trim_next = verdict ? trim : trim & ~trim_bit;
                     if (last_trim_bit) begin
                         state_next = TRIM_DONE;
+                        trim_next  = &trim_kept ? trim_kept : trim_kept + 1'b1;
                     end else begin
                         trim_bit_next      = trim_bit >> 1;
-                        trim_next          = (verdict ? trim : trim & ~trim_bit) | (trim_bit >> 1);
+                        trim_next          = trim_kept | (trim_bit >> 1);
                         votes_next         = 2'd0;
                         strobes_next       = 2'd0;
                         strobe_enable_next = 1'b1;
@@ -297,14 +319,13 @@ module hill_climb #(
                 if (!decided) begin
                     strobe_enable_next = 1'b1;
                 end else begin
-                    samples_next   = samples + 4'd1;
-                    best_code_next = best_taken;
-                    target_next    = step_target;
-                    finish_next    = step_finish;
-                    if (step_reverse) begin
-                        reversed_next = 1'b1;
-                        up_next       = !up;
-                    end
+                    samples_next    = samples + 4'd1;
+                    best_code_next  = best_taken;
+                    range_low_next  = low_taken;
+                    range_high_next = high_taken;
+                    up_next         = up_taken;
+                    target_next     = step_target;
+                    finish_next     = step_finish;
                     if (verdict) begin
                         state_next      = COPY;
                         track_best_next = 1'b1;
@@ -370,9 +391,10 @@ module hill_climb #(
             strobes       <= 2'd0;
             trim_bit      <= '0;
             samples       <= 4'd0;
-            up            <= 1'b1;
-            reversed      <= 1'b0;
+            up            <= 1'b0;
             finish        <= 1'b0;
+            range_low     <= 4'd0;
+            range_high    <= 4'd15;
             best_code     <= MID_CODE;
             target        <= MID_CODE;
             code          <= MID_CODE;
@@ -390,8 +412,9 @@ module hill_climb #(
             trim_bit      <= trim_bit_next;
             samples       <= samples_next;
             up            <= up_next;
-            reversed      <= reversed_next;
             finish        <= finish_next;
+            range_low     <= range_low_next;
+            range_high    <= range_high_next;
             best_code     <= best_code_next;
             target        <= target_next;
             code          <= code_next;

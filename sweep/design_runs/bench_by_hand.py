@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 # Design runs outside CI, for benches without a row and for variants of the
 # cells. Run from the project's root:
-#   python3 sweep/design_runs/bench_by_hand.py BENCH CORNER [--cells DIR] [--tag NAME]
-# Cells missing from DIR come from cells/.
+#   python3 sweep/design_runs/bench_by_hand.py BENCH CORNER [--cells DIR] [--tag NAME] [--param NAME=VALUE ...]
+# Cells missing from DIR come from cells/. --param sets a value on the deck's
+# own .param lines, for example code=4 in the sweep deck.
 
 import argparse
 import os
@@ -26,11 +27,13 @@ def main():
     parser.add_argument("corner", choices=CORNERS)
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--tag", default="base")
+    parser.add_argument("--param", nargs="*", default=[])
     options = parser.parse_args()
     root = os.getcwd()
 
     # run folder with its own copy of the cells
-    folder = os.path.join(RUNS, f"{options.tag}_{options.bench}_{options.corner}")
+    suffix = "".join(f"_{setting}" for setting in options.param)
+    folder = os.path.join(RUNS, f"{options.tag}_{options.bench}_{options.corner}{suffix}")
     os.makedirs(os.path.join(folder, "cells"), exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as init:
         init.write(SPICEINIT)
@@ -46,6 +49,11 @@ def main():
         title, body = bench.read().split("\n", 1)
     body = re.sub(r"^\.include benches/", f".include {root}/benches/", body, flags=re.M)
     body = body.replace("$ROOT", root)
+    for setting in options.param:
+        name, value = setting.split("=", 1)
+        body, count = re.subn(rf"(?mi)^(\.param\b.*\b{name}\s*=\s*)[^\s{{}}]+", rf"\g<1>{value}", body)
+        if count != 1:
+            sys.exit(f"the deck sets {name} on {count} .param lines, not one")
     leaves = "".join(f".include cells/{name}.spice\n" for name in LEAVES)
     with open(os.path.join(folder, "deck.sp"), "w") as deck:
         deck.write(f"{title}\n{models(options.corner)}\n{leaves}{body}")

@@ -23,25 +23,25 @@ The following table gives the specification's rows as measured by `signoff run s
 | Row | Limit | Bench | tt | slow | slow_cold | fast | State |
 |---|---|---|---|---|---|---|---|
 | function_tt | >= +9 dBm | cal | +11.46 dBm | | | | met |
-| function | >= +9 dBm | cal | +11.46 dBm | +9.13 dBm | +10.11 dBm | +12.77 dBm | met |
-| pout_slow | >= +9 dBm, extracted core | cal | | +9.13 dBm (schematic) | | | met on the schematic, no layout |
-| pae_slow | >= 25 %, extracted core | cal | | 23.5 % (schematic) | | | open, no layout |
+| function | >= +9 dBm | cal | +11.46 dBm | +9.23 dBm | +10.48 dBm | +12.77 dBm | met |
+| pout_slow | >= +9 dBm, extracted core | cal | | +9.23 dBm (schematic) | | | met on the schematic, no layout |
+| pae_slow | >= 25 %, extracted core | cal | | 23.8 % (schematic) | | | open, no layout |
 | supply_power_tt | <= 55 mW | cal | 49.7 mW | | | | met |
-| search_steps | <= 6 | cal | 9 | | | | open after three attempts |
-| h2 (stretch) | <= -35 dBc | cal | -34.4 dBc | -38.8 dBc | -37.4 dBc | -32.1 dBc | unmet, gates nothing |
+| search_steps | <= 6 | cal | 5 | | | | met |
+| h2 (stretch) | <= -35 dBc | cal | -34.4 dBc | -38.3 dBc | -35.9 dBc | -32.0 dBc | unmet, gates nothing |
 | pae_tt (stretch) | >= 40 % | cal | 28.1 % | | | | unmet, gates nothing |
 | stability | <= 0.1, worst of four load phases | stab | 1.2e-6 | 5.6e-7 | 7.3e-7 | 9.5e-7 | met |
 | startup | <= 200 ns | startup | 65 ns | 160 ns | 165 ns | 50 ns | met |
-| stress | <= 1.0 | stress | | | | 0.987 | met |
-| comparator_offset | sigma <= 5 mV, 30 samples | offset | 2.96 mV | | | | met |
+| stress | <= 1.0 | stress | | | | 0.953 | met |
+| comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.29 mV | | | | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 9 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. At slow it settles on code 4 after 11 steps with 34.6 mW in all, at slow_cold on code 11 and at fast on code 0. Each cascode gate is fed from the drains' doubler alone once started: cal prints 41.4 uA into the gate from that path at tt, 16.9 uA at slow, 17.2 uA at slow_cold and 69.3 uA at fast, and 0.011 uA or less from the start-up pump, with the gate at 1.61 V, 1.65 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.13 dB on the schematic, and the PAE there is 1.5 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from `signoff run signoff/lastune.toml` on the working tree that was committed, and CI's run on a clean clone repeats the same decks.
+At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. The search settles on code 0 after 5 steps at every corner, with 35.1 mW in all at slow. Each cascode gate is fed from the drains' doubler alone once started: cal prints 41.4 uA into the gate from that path at tt, 17.1 uA at slow, 19.1 uA at slow_cold and 69.3 uA at fast, and 0.02 uA or less from the start-up pump, with the gate at 1.61 V, 1.66 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.23 dB on the schematic, and the PAE there is 1.25 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The cal, stress and offset figures are from `signoff sim signoff/lastune.toml BENCH` at each corner on the committed tree, the stability and start-up figures from the last whole `signoff run` of the working tree (the core, driver and output network are unchanged since), and CI's run on a clean clone repeats the same decks.
 
-The code sweep in doc/ (`make sweep`, schematic, doc/sizing.rst section 5) was made on the retuned circuit before the repairs of the core, driver and chokes, and has not been run again. On that circuit it found the PAE optimum at code 7 at tt, 10 at slow, 5 at slow_cold and 7 at fast, while det peaked at code 0, 8, 0 and 1, and no code switched at zero voltage.
+The code sweep in doc/ (`make sweep`, schematic, doc/sizing.rst section 5) holds each code for 300 ns at every corner. Pout, PAE and det all fall monotonically from code 0 to code 15 at every corner, so the detector's maximum is the PAE optimum, code 0, everywhere. No code switches at zero voltage: the drain sits at 1.30 V to 1.90 V at switch turn-on. Removing the fixed drain capacitor would move the PAE optimum toward code 3 but lower it by up to 0.33 points, because the bank's on bits are lossier than a fixed MIM capacitor, so the fixed part stays.
 
 ## Blocks
 
@@ -54,9 +54,9 @@ The amplifier is built from the following blocks, one hand-written SPICE subcirc
 | Output network | pa_choke, pa_balun | 6 nH chokes of Q 15 at f0 on their own DC resistance (table below), transformer balun (6.5 nH primary across the drains, turns ratio 1.15, coupling 0.75, 40 fF inter-winding at each hot end, 1.5 pF series capacitor to the port), balun windings of Q 15 as a series resistance, every inductance scaled by lspread |
 | Detector | pa_detector | 0.6 pF cap_cmim from rf_out into a 120 um sg13_hv source follower biased by a replica, 2 pF hold and two RC sections |
 | Track-and-hold pair | pa_track_hold | Two transmission-gate cells with half-size dummies and 0.2 pF holds |
-| Comparator | pa_comparator | nmos-input StrongARM latch, NOR SR latch, 6-bit offset trim whose units each have a twin on the other input |
+| Comparator | pa_comparator | nmos-input StrongARM latch, NOR SR latch, 6-bit offset trim against a fixed 25 units, each unit with a twin on the other input and each switch gate on a local driver |
 | Logic interface | pa_logic_io | sg13_lv buffers between the d_cosim bridges and the analog pins |
-| Search logic | hill_climb (rtl/) | Offset trim by successive approximation with a vote of up to three strobes a bit on holds taken once after the settling wait, then the hill climb from code 8 with the same vote on every comparison |
+| Search logic | hill_climb (rtl/) | Offset trim by successive approximation with a vote of up to three strobes a bit on holds taken once after the settling wait, then a climb from code 8 in two-code and one-code steps with the same vote on every comparison |
 | Top level | lastune | The analog blocks above, MIM decoupling on each of the three rails with a damping branch (a MIM decap behind an rsil resistor near the rail's impedance) against the package's 1 nH, and estimated wire loads |
 
 Each drain choke is modelled as an octagonal TopMetal2 spiral, and its DC resistance is derived from that winding, while an inductor across a resistor in series gives the rest of its resistance at f0 so that Q is 15 there at every corner. The turns and diameter follow from the modified Wheeler expression for an octagon (Mohan and others, "Simple accurate expressions for planar spiral inductances", IEEE Journal of Solid-State Circuits, 1999), and the resistance from the TopMetal2 sheet resistance of 11 mohm per square at 27 C with 3800 ppm/K, a TopMetal1 crossing at 18 mohm per square and a 49-via TopVia2 array at each end (SG13G2 Process Specification, sections 2.13 and 2.14). The following table gives the winding for the 6 nH choke in use and for larger ones (doc/sizing.rst, section 1.1), and the tank bench prints each inductor's Q at f0 and the chokes' DC resistance.
@@ -68,7 +68,7 @@ Each drain choke is modelled as an octagonal TopMetal2 spiral, and its DC resist
 | 10 nH | 5.36 | 15 um / 2.1 um | 358 um / 179 um | 4.77 mm + 120 um | 3.72 ohm / 4.55 ohm | 15.0 |
 | 12 nH | 5.69 | 15 um / 2.1 um | 381 um / 191 um | 5.39 mm + 125 um | 4.19 ohm / 5.11 ohm | 15.0 |
 
-Both holds track the detector from the moment en and rf_on are both high and are held once, 100 ns later. The trim then strobes its six bits back to back on those equal holds, and the climb starts from code 8 about 250 ns after en and rf_on. It keeps its direction while the detector grows, jumps to the other side of the best code after the first worse step, holds the code within 0 and 15, and stops after 12 samples at most.
+Both holds track the detector from the moment en and rf_on are both high and are held once, 100 ns later. The trim then strobes its six bits back to back on those equal holds and adds one unit after the last bit, so that equal holds are called worse. The climb starts from code 8 about 250 ns after en and rf_on and keeps the range of codes where the optimum can still lie. It tries code 6 first, enters the codes above mid-scale at 11 after a worse first step, steps two codes while three or more are left on the side it moves to and one code otherwise, and stops when only the best code is left. Every single-peaked curve settles within 6 steps and 6 samples (logic bench, `make test`), and the search ends at most 670 ns after en and rf_on.
 
 ## Set-up and use
 
@@ -81,7 +81,30 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at every corner and writes `doc/code_sweep_CORNER.csv` and `.png` |
 
-`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The cal runs reach the end of the search at 822 ns to 952 ns of simulated time. A whole `signoff run signoff/lastune.toml` in the working tree, with nothing else on the machine, took 23 minutes and 115 CPU minutes on 8 cores. Benches without a row (driver, tank, stack, bank, detector, calpath, trim) are not run by `signoff run`; their figures in doc/ come from `python3 sweep/design_runs/bench_by_hand.py BENCH CORNER`. The CPU budget for every bench still owed is not drawn up yet (signoff/pending, cal_time).
+`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Benches without a row (driver, tank, stack, bank, detector, calpath, trim) are not run by `signoff run`; their figures in doc/ come from `python3 sweep/design_runs/bench_by_hand.py BENCH CORNER`.
+
+### Run time
+
+CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. The following table gives the CPU time of every bench, built or owed. Measured lines are the user time of `signoff sim signoff/lastune.toml BENCH --corner CORNER` with other runs on the machine, or, for stab, startup and offset, the run folders' times in the last whole `signoff run` of the working tree. Owed lines are estimates.
+
+| Bench | Runs | CPU minutes | Basis |
+|---|---|---|---|
+| cal | tt, slow, slow_cold, fast | 6.4, 7.6, 7.9, 10.4 | measured, search done at 592 ns to 602 ns |
+| stress | search and stop events at fast, side by side | 13.1 | measured |
+| stab | four load phases at four corners | 28.4 | measured |
+| startup | four corners | 12.0 | measured |
+| offset | 30 mismatch samples at tt | 13.6 | measured |
+| Built, sum | | 99.4 | |
+| pa_core DRC, LVS and extraction | one | 5 | owed, estimate |
+| Extracted core in cal, stab, startup and stress | as above | 26 | owed, 30 % on the schematic's time |
+| core_stress, extracted core at fast, code 8 | one | 4 | owed, like the stop-event run |
+| model block runs | four corners, with the trim's range at codes 0, 32 and 63 | 16 | owed, estimate |
+| agree | tt | 5 | owed, estimate |
+| trim residual | 30 mismatch samples at tt | 0 | run by hand outside CI (26 CPU minutes, 52 s a sample), since the model takes the trim's unit and range from its block runs |
+| hill_rtl | logic bench and reset test | 0.2 | owed, the present logic bench runs in under a second |
+| hill_flow | one | 5 | owed, estimate |
+| Planted faults | two in circuits, one in the layout, one in the logic, on short benches | 20 | owed, estimate |
+| Total | | 180.6 | |
 
 ## Layout of the repository
 
