@@ -539,21 +539,22 @@ sign-off run. The following table gives them.
        transistor-level calibration path with the logic in d_cosim on a
        stand-in output falling or rising monotonically (0.001 dB a code
        squared about code -15 or 30): code 0 at 562 ns and code 15 at
-       552 ns after en. cal at every corner: 5 steps to code 0, done at
-       592 ns to 602 ns after power-up. The tt optimum stays at code 0 (finding 37), since
-       placing it near mid-scale costs PAE.
+       552 ns after en. cal at every corner in CI: 5 steps to code 0,
+       done 592 ns after power-up. The tt optimum stays at code 0
+       (finding 37), since placing it near mid-scale costs PAE.
    * - 39
      - CI missed its budget even with every bench at its cap.
      - Serious
      - Shorter climb (finding 38), stress search run cut with it, one CPU
        budget table in the README with a line for every bench, built or
        owed.
-     - cal: 6.4, 7.6, 7.9 and 10.4 CPU minutes at tt, slow, slow_cold and
-       fast (each alone by ``signoff sim``), done at 592 ns to 602 ns
-       against 822 ns to 952 ns before. stress at fast: 13.1 CPU minutes
-       against 17.8. The stack bench finishes at slow_cold in 1.5 CPU
-       minutes (by hand: 1.88 pF, 6.76 mS). README table: 99.4 CPU minutes
-       built and 180.6 with every owed bench.
+     - Clean-clone CI run: 17.9 minutes and 100 CPU minutes on 8 cores,
+       against 25.6 and 121 before. Its cal runs took 8.1, 6.1, 6.1 and
+       11.1 minutes at tt, slow, slow_cold and fast, done at 592 ns
+       against 822 ns to 952 ns before, and stress at fast 15.4 minutes.
+       The stack bench finishes at slow_cold in 1.5 CPU minutes (by hand:
+       1.88 pF, 6.76 mS). README table: 104.1 CPU minutes built and 185.3
+       with every owed bench (estimates).
    * - 41
      - The trim range was lopsided at slow_cold (-23.1 mV to +14.6 mV).
      - Minor

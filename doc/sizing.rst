@@ -633,6 +633,14 @@ between 1.30 V and 1.90 V over the codes and corners and falls toward
 lower codes, so zero-voltage switching would need less capacitance than
 code 0 gives.
 
+The trim bench over 30 mismatch samples at tt leaves a residual of +0.51 mV
+mean and 0.26 mV sigma (worst +0.96 mV), so a code must beat the best by
+about 1.3 mV to be taken at three sigma. det's step from code 0 to code 1
+clears that at every corner, by 0.3 mV at fast, where the PAE of the two
+codes differs by 0.006 points. The noise of the detector, the holds and the
+comparator is not measured yet, so the comparison with three sigma of noise
+is still open (signoff/pending, det_resolution).
+
 The fixed drain capacitor (XCFX, 0.1 pF a drain) was removed in design runs
 of the same deck (``sweep/design_runs/held_codes.py``, codes 0, 3, 6, 9, 12
 and 15 at tt and slow, codes 0, 3 and 6 at slow_cold and fast) to see
@@ -667,13 +675,14 @@ circuit.
 Without XCFX the PAE peaks near code 3 at tt and slow and between codes 3
 and 6 at fast, while det still peaks at code 0 at every corner. The best
 PAE of the variant is 0.16 points lower at tt, 0.33 at slow and 0.14 at
-fast than the landed circuit's code 0, and equal at slow_cold. Code 3 carries
-about the same total capacitance as code 0 with XCFX, but as two bank bits
-switched on, and an on bit adds its series switch's resistance, while the
-fixed MIM capacitor adds none. The fixed part therefore stays. The tt
-optimum cannot be moved toward mid-scale without turning lossless fixed
-capacitance into lossy bank capacitance, which costs PAE at every corner
-and separates det's maximum from the PAE optimum.
+fast than the landed circuit's code 0, and equal at slow_cold. Code 3
+carries about the same total capacitance as code 0 with XCFX, but as two
+bank bits switched on. An on bit adds its series switch's resistance (Q of
+18 to 23 in the bank bench), while the fixed MIM capacitor adds almost
+none. The fixed part therefore stays. The tt optimum cannot be moved toward
+mid-scale without turning fixed capacitance into lossier bank capacitance,
+which costs PAE at three of the four corners and separates det's maximum
+from the PAE optimum.
 
 6. Rail damping
 ---------------

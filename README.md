@@ -30,7 +30,7 @@ The following table gives the specification's rows as measured by `signoff run s
 | search_steps | <= 6 | cal | 5 | | | | met |
 | h2 (stretch) | <= -35 dBc | cal | -34.4 dBc | -38.3 dBc | -35.9 dBc | -32.0 dBc | unmet, gates nothing |
 | pae_tt (stretch) | >= 40 % | cal | 28.1 % | | | | unmet, gates nothing |
-| stability | <= 0.1, worst of four load phases | stab | 1.2e-6 | 5.6e-7 | 7.3e-7 | 9.5e-7 | met |
+| stability | <= 0.1, worst of four load phases | stab | 1.2e-6 | 5.6e-7 | 7.3e-7 | 9.4e-7 | met |
 | startup | <= 200 ns | startup | 65 ns | 160 ns | 165 ns | 50 ns | met |
 | stress | <= 1.0 | stress | | | | 0.953 | met |
 | comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.29 mV | | | | met |
@@ -39,7 +39,7 @@ The following table gives the specification's rows as measured by `signoff run s
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. The search settles on code 0 after 5 steps at every corner, with 35.1 mW in all at slow. Each cascode gate is fed from the drains' doubler alone once started: cal prints 41.4 uA into the gate from that path at tt, 17.1 uA at slow, 19.1 uA at slow_cold and 69.3 uA at fast, and 0.02 uA or less from the start-up pump, with the gate at 1.61 V, 1.66 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.23 dB on the schematic, and the PAE there is 1.25 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The cal, stress and offset figures are from `signoff sim signoff/lastune.toml BENCH` at each corner on the committed tree, the stability and start-up figures from the last whole `signoff run` of the working tree (the core, driver and output network are unchanged since), and CI's run on a clean clone repeats the same decks.
+At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. The search settles on code 0 after 5 steps at every corner, with 35.1 mW in all at slow. Each cascode gate is fed from the drains' doubler alone once started: cal prints 41.4 uA into the gate from that path at tt, 17.1 uA at slow, 19.1 uA at slow_cold and 69.3 uA at fast, and 0.02 uA or less from the start-up pump, with the gate at 1.61 V, 1.66 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.23 dB on the schematic, and the PAE there is 1.25 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from the clean-clone CI run's `signoff run signoff/lastune.toml` (Run time, below), and agree within 0.001 dB and 0.01 points with those of `signoff sim` of each bench in the working tree where both were run.
 
 The code sweep in doc/ (`make sweep`, schematic, doc/sizing.rst section 5) holds each code for 300 ns at every corner. Pout, PAE and det all fall monotonically from code 0 to code 15 at every corner, so the detector's maximum is the PAE optimum, code 0, everywhere. No code switches at zero voltage: the drain sits at 1.30 V to 1.90 V at switch turn-on. Removing the fixed drain capacitor would move the PAE optimum toward code 3 but lower it by up to 0.33 points, because the bank's on bits are lossier than a fixed MIM capacitor, so the fixed part stays.
 
@@ -85,16 +85,16 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 
 ### Run time
 
-CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. The following table gives the CPU time of every bench, built or owed. Measured lines are the user time of `signoff sim signoff/lastune.toml BENCH --corner CORNER` with other runs on the machine, or, for stab, startup and offset, the run folders' times in the last whole `signoff run` of the working tree. Owed lines are estimates.
+CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` of this tree (8 cores, empty HOME, CI=true, nothing else running) took 17.9 minutes and 100 CPU minutes (user 5967 s, system 28 s), with `make test` passing 75 tests and both configurations ending SIGNOFF OPEN on their pending items. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread, which sum to a little more than its CPU time. Owed lines are estimates.
 
 | Bench | Runs | CPU minutes | Basis |
 |---|---|---|---|
-| cal | tt, slow, slow_cold, fast | 6.4, 7.6, 7.9, 10.4 | measured, search done at 592 ns to 602 ns |
-| stress | search and stop events at fast, side by side | 13.1 | measured |
-| stab | four load phases at four corners | 28.4 | measured |
-| startup | four corners | 12.0 | measured |
-| offset | 30 mismatch samples at tt | 13.6 | measured |
-| Built, sum | | 99.4 | |
+| cal | tt, slow, slow_cold, fast | 8.1, 6.1, 6.1, 11.1 | measured, search done at 592 ns |
+| stress | search and stop events at fast, side by side | 15.4 (11.2 and 4.2) | measured |
+| stab | four load phases at four corners | 26.3 | measured |
+| startup | four corners | 14.2 | measured |
+| offset | 30 mismatch samples at tt | 16.7 | measured |
+| Built, sum | | 104.1 | |
 | pa_core DRC, LVS and extraction | one | 5 | owed, estimate |
 | Extracted core in cal, stab, startup and stress | as above | 26 | owed, 30 % on the schematic's time |
 | core_stress, extracted core at fast, code 8 | one | 4 | owed, like the stop-event run |
@@ -104,7 +104,7 @@ CI may run on a 2-core machine and must finish there within 120 minutes, so the 
 | hill_rtl | logic bench and reset test | 0.2 | owed, the present logic bench runs in under a second |
 | hill_flow | one | 5 | owed, estimate |
 | Planted faults | two in circuits, one in the layout, one in the logic, on short benches | 20 | owed, estimate |
-| Total | | 180.6 | |
+| Total | | 185.3 | |
 
 ## Layout of the repository
 
