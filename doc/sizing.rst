@@ -856,7 +856,16 @@ the switch node at fast, code 0, to 1.52 V and the start-up at slow to
 one that reaches the specification's output at slow. It draws 50.3 mW at tt
 on the signal path at code 0 (41.8 mW amplifier, 8.5 mW driver), inside the
 55 mW row. It costs 0.8 points of PAE at slow. In cal the search settles
-on code 4 at slow with +9.13 dBm and 23.5 % PAE. Neither the +9.5 dBm nor
-the 28 % PAE aimed at before extraction is reached, and the PAE at slow
-stays under the specification's 25 % on the schematic.
+on code 4 at slow with +9.13 dBm and 23.5 % PAE, and with the two-code
+climb on code 0 with +9.23 dBm and 23.75 % (section 5). Neither the
++9.5 dBm nor the 28 % PAE aimed at before extraction is reached, and the
+PAE at slow stays under the specification's 25 % on the schematic.
+
+The wider stack's on-resistance was measured by an operating point of one
+switch and its cascode (script ``sweep/design_runs/stack_ron.py``), with
+the switch gate at vdd, the cascode gate at the level that cal prints
+(1.61 V, 1.66 V, 1.87 V and 1.50 V) and 0.1 V on the drain. The stack
+measures 5.43 ohm at tt, 7.25 ohm at slow, 4.74 ohm at slow_cold and
+4.48 ohm at fast, so it misses the 7 ohm target at slow by 0.25 ohm
+(signoff/pending, stack_ron).
 

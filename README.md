@@ -77,7 +77,7 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 | Command | What it does |
 |---|---|
 | `make` | Builds the search logic for d_cosim and runs the whole amplifier at typical (bench cal) |
-| `make test` | Builds the logic and runs the measurement tests |
+| `make test` | Builds the logic and runs the measurement tests and the logic's Icarus bench |
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at every corner and writes `doc/code_sweep_CORNER.csv` and `.png` |
 
@@ -111,10 +111,10 @@ CI may run on a 2-core machine and must finish there within 120 minutes, so the 
 | Folder | Content |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a block, the top level `lastune.spice` and the lumped output network |
-| `rtl/` | The hill-climb search and its one-vector wrapper for d_cosim |
+| `rtl/` | The hill-climb search, its one-vector wrapper for d_cosim and its Icarus testbench |
 | `benches/` | Plain ngspice decks run by `signoff` |
 | `lastune/` | Measurement (FFT of load and supply currents), the cal post-processor, the stress check and the code sweep |
-| `sweep/` | The code sweep's configuration and the design runs outside CI (signal path at a held code, sign-off decks by hand on a cell folder, runs with ideal switches or drive) |
+| `sweep/` | The code sweep's configuration and the design runs outside CI (signal path at a held code, sign-off decks by hand on a cell folder, the sweep deck at chosen codes of a cell variant, the trim bench over mismatch samples, the stack's on-resistance, runs with ideal switches or drive) |
 | `signoff/` | The sign-off configuration, the locked limits and the list of open items |
 | `doc/` | Design review table, design failures, sizing of the stack and network, the code sweep's tables and plots |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
