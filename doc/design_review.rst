@@ -568,9 +568,9 @@ sign-off run. The following table gives them.
        0.56 mV to 1.01 mV (signoff/pending, trim_unit). Trim bench over 30
        mismatch samples at tt, with the unit the logic adds after the last
        bit: residual mean +0.51 mV, sigma 0.26 mV, worst +0.96 mV, trim
-       codes 19 to 33 (design run, sweep/design_runs/trim_samples.py). The
-       30 samples at slow_cold, run before that unit was added, gave a
-       residual of -0.27 mV mean and 0.20 mV sigma. offset bench at tt:
+       codes 19 to 33 (design run, sweep/design_runs/trim_samples.py). At
+       slow_cold: mean +0.36 mV, sigma 0.20 mV, worst +0.88 mV, codes 17 to
+       34. offset bench at tt:
        untrimmed sigma 3.29 mV. stress at fast: the trim lines are no
        longer the worst devices (0.93 on the LSB switch), and the worst of
        the amplifier is 0.953 on the comparator's SR latch.
