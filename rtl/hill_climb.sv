@@ -105,7 +105,6 @@ module hill_climb #(
     logic [1:0]           strobes,       strobes_next;
     logic [TRIM_BITS-1:0] trim_bit,      trim_bit_next;
     logic [3:0]           samples,       samples_next;
-    logic                 up,            up_next;
     logic                 finish,        finish_next;
     logic [3:0]           range_low,     range_low_next;
     logic [3:0]           range_high,    range_high_next;
@@ -159,7 +158,7 @@ module hill_climb #(
     assign first       = samples == 4'd0;
     assign take        = first || verdict;
     assign rising      = code > best_code;
-    assign up_taken    = first ? up : rising;
+    assign up_taken    = !first && rising;
     assign best_taken  = take ? code : best_code;
     assign last_sample = samples == MAX_SAMPLES - 4'd1;
 
@@ -175,10 +174,11 @@ module hill_climb #(
     end
 
     // The next code is taken on the side of the best with more codes left,
-    // on a tie in the direction of travel, two codes away while three or
-    // more are left there and one away otherwise. The seven codes above
-    // mid-scale, left after a worse first step down, are entered at 11
-    // rather than 10, which keeps every optimum within six steps.
+    // on a tie in the direction of travel (down from mid-scale at the first
+    // sample), two codes away while three or more are left there and one
+    // away otherwise. The seven codes above mid-scale, left after a worse
+    // first step down, are entered at 11 rather than 10, which keeps every
+    // optimum within six steps.
     logic [3:0] below;
     logic [3:0] above;
     logic       step_up;
@@ -212,7 +212,6 @@ module hill_climb #(
         strobes_next       = strobes;
         trim_bit_next      = trim_bit;
         samples_next       = samples;
-        up_next            = up;
         finish_next        = finish;
         range_low_next     = range_low;
         range_high_next    = range_high;
@@ -229,7 +228,6 @@ module hill_climb #(
             IDLE: begin
                 timer_next      = 5'd0;
                 samples_next    = 4'd0;
-                up_next         = 1'b0;
                 finish_next     = 1'b0;
                 range_low_next  = 4'd0;
                 range_high_next = 4'd15;
@@ -323,7 +321,6 @@ module hill_climb #(
                     best_code_next  = best_taken;
                     range_low_next  = low_taken;
                     range_high_next = high_taken;
-                    up_next         = up_taken;
                     target_next     = step_target;
                     finish_next     = step_finish;
                     if (verdict) begin
@@ -391,7 +388,6 @@ module hill_climb #(
             strobes       <= 2'd0;
             trim_bit      <= '0;
             samples       <= 4'd0;
-            up            <= 1'b0;
             finish        <= 1'b0;
             range_low     <= 4'd0;
             range_high    <= 4'd15;
@@ -411,7 +407,6 @@ module hill_climb #(
             strobes       <= strobes_next;
             trim_bit      <= trim_bit_next;
             samples       <= samples_next;
-            up            <= up_next;
             finish        <= finish_next;
             range_low     <= range_low_next;
             range_high    <= range_high_next;
