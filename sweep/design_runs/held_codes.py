@@ -8,25 +8,21 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lastune import measure, sweep
+from bench_by_hand import run_bench
 from kit import CORNERS
-
-RUNS = os.path.join("build", "design_runs", "bench")
 
 
 def run(corner, code, cells, tag):
-    command = [sys.executable, "sweep/design_runs/bench_by_hand.py", "sweep", corner,
-               "--cells", cells, "--tag", tag, "--param", f"code={code}"]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode:
-        return code, f"failed: {result.stderr.strip() or result.stdout.strip()}"
-    folder = os.path.join(RUNS, f"{tag}_sweep_{corner}_code={code}")
+    try:
+        folder, _ = run_bench("sweep", corner, cells, tag, [f"code={code}"])
+    except (ValueError, RuntimeError) as error:
+        return code, f"failed: {error}"
     data = measure.read_wrdata(os.path.join(folder, "sweep.dat"))
     return code, sweep.figures(data, CORNERS[corner][1])
 

@@ -12,15 +12,14 @@ import argparse
 import os
 import re
 import statistics
-import subprocess
 import sys
 from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import CORNERS, KIT, SPICEINIT
+from bench_by_hand import prepare, simulate
+from kit import CORNERS, KIT
 
-LEAVES = ["pa_driver", "pa_core", "pa_detector", "pa_track_hold", "pa_comparator", "pa_logic_io"]
 RUNS = os.path.join("build", "design_runs", "trim_samples")
 
 
@@ -40,32 +39,12 @@ def mismatch_models(corner, seed):
             f".param vdd={vdd} lspread={lspread}")
 
 
-def run_sample(options, root, seed):
+def run_sample(options, seed):
     folder = os.path.join(options.runs, f"{options.bench}_{options.corner}_sample_{seed}")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
-
-    # deck with the sample's models and the leaf cells, as signoff gives them
-    with open(os.path.join("benches", f"{options.bench}.sp")) as bench:
-        title, body = bench.read().split("\n", 1)
-    body = re.sub(r"^\.include benches/", f".include {root}/benches/", body, flags=re.M)
-    body = body.replace("$ROOT", root)
-    leaves = ""
-    for name in LEAVES:
-        source = os.path.join(options.cells, f"{name}.spice")
-        if not os.path.exists(source):
-            source = os.path.join("cells", f"{name}.spice")
-        leaves += f".include {os.path.abspath(source)}\n"
-    with open(os.path.join(folder, "deck.sp"), "w") as deck:
-        deck.write(f"{title}\n{mismatch_models(options.corner, seed)}\n{leaves}{body}")
-
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    figures = dict(re.findall(r"(?m)^\s*([a-z][a-z0-9_]*) = (\S+)\s*$", run.stdout))
-    notes = re.findall(r"(?m)^(?:offset|trim) bench: .*$", run.stdout)
-    if run.returncode:
+    prepare(folder, options.bench, mismatch_models(options.corner, seed), options.cells)
+    returncode, output, figures = simulate(folder)
+    notes = re.findall(r"(?m)^(?:offset|trim) bench: .*$", output)
+    if returncode:
         notes.append("ngspice failed")
     return seed, figures, notes
 
@@ -79,11 +58,10 @@ def main():
     parser.add_argument("--cells", default="cells")
     parser.add_argument("--runs", default=RUNS)
     options = parser.parse_args()
-    root = os.getcwd()
 
     # samples, one ngspice run a worker
     with ThreadPoolExecutor(options.jobs) as pool:
-        results = list(pool.map(lambda seed: run_sample(options, root, seed),
+        results = list(pool.map(lambda seed: run_sample(options, seed),
                                 range(1, options.samples + 1)))
 
     # one line a sample
