@@ -51,8 +51,8 @@ set wr_singlescale
 set wr_vecnames
 save v(rf_out) i(vsense_load) i(vsup_pa) i(vsup_drv) i(vsup_aux) v(rf_in) i(vsrc_rf)
 + v(code3) v(code2) v(code1) v(code0) v(done)
-+ v(xdut.xcore.xhp.bias) v(xdut.det) v(xdut.xcore.lift) v(xdut.xcore.xhp.pmid) i(vrep_lift) i(vrep_pump)
-+ v(xdut.xcore.xhp.mid) v(xdut.xcore.xhp.dnw)
++ v(xdut.bias_p) v(xdut.det) v(xdut.xbias.lift) v(xdut.xbias.xbp.pmid) i(vrep_lift) i(vrep_pump)
++ v(xdut.mid_p) v(xdut.dnw_p)
 + v(vdd_pa) v(xdut.drain_p) v(xdut.drain_n)
 + l.xdut.xchp.xl.l1#branch l.xdut.xchn.xl.l1#branch l.xdut.xbal.lpri#branch
 + @c.xdut.xbal.cwps[i] @c.xdut.xbal.cwns[i]
@@ -66,10 +66,10 @@ delete all
 stop when time > $&run_end
 resume
 let start=run_end-16n
-meas tran bias_v avg v(xdut.xcore.xhp.bias) from=$&start to=$&run_end
+meas tran bias_v avg v(xdut.bias_p) from=$&start to=$&run_end
 meas tran det_v avg v(xdut.det) from=$&start to=$&run_end
-let lift_drop=v(xdut.xcore.lift)-v(xdut.xcore.xhp.bias)
-let pump_drop=v(xdut.xcore.xhp.pmid)-v(xdut.xcore.xhp.bias)
+let lift_drop=v(xdut.xbias.lift)-v(xdut.bias_p)
+let pump_drop=v(xdut.xbias.xbp.pmid)-v(xdut.bias_p)
 meas tran drop_lift avg lift_drop from=$&start to=$&run_end
 meas tran drop_pump avg pump_drop from=$&start to=$&run_end
 meas tran i_rep_lift avg i(vrep_lift) from=$&start to=$&run_end
@@ -79,8 +79,8 @@ let gate_pump_ua=-1e6*drop_pump*i_rep_pump
 print gate_lift_ua gate_pump_ua
 
 * isolated well's junctions, forward voltage from power-up to the end
-let well_top=v(xdut.xcore.xhp.mid)-v(xdut.xcore.xhp.dnw)
-let well_bottom=-v(xdut.xcore.xhp.dnw)
+let well_top=v(xdut.mid_p)-v(xdut.dnw_p)
+let well_bottom=-v(xdut.dnw_p)
 meas tran well_top_fwd_v max well_top
 meas tran well_bottom_fwd_v max well_bottom
 print well_top_fwd_v well_bottom_fwd_v

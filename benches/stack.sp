@@ -41,7 +41,9 @@ rcode3    c3_s    code3  1k
 rcode2    code2   0      1k
 rcode1    code1   0      1k
 rcode0    code0   0      1k
-xcore     gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd 0 pa_core
+xcore     gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n
++ code3 code2 code1 code0 vdd 0 pa_core
+xbias     gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n vdd 0 pa_bias
 
 * ---------------------------------------------------------------------------
 * Fundamental of drain_p's voltage and current, power into it
@@ -55,15 +57,15 @@ bpower    power   0      v = v(drain_p)*i(vsense_p)
 .control
 set num_threads=1
 save v(drain_p) v(v_cos) v(v_sin) v(i_cos) v(i_sin) v(power)
-+ v(xcore.xhp.bias) v(xcore.xhp.mid)
++ v(bias_p) v(mid_p)
 tran 4p 200n
 meas tran vc avg v(v_cos) from=183.607n to=200n
 meas tran vs avg v(v_sin) from=183.607n to=200n
 meas tran ic avg v(i_cos) from=183.607n to=200n
 meas tran is avg v(i_sin) from=183.607n to=200n
 meas tran loss avg v(power) from=183.607n to=200n
-meas tran bias avg v(xcore.xhp.bias) from=183.607n to=200n
-meas tran mid_pk max v(xcore.xhp.mid) from=183.607n to=200n
+meas tran bias avg v(bias_p) from=183.607n to=200n
+meas tran mid_pk max v(mid_p) from=183.607n to=200n
 
 * I/V of the fundamental phasors, each x(t) = a cos + b sin read as a - jb
 let mag = vc*vc + vs*vs

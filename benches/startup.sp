@@ -35,10 +35,10 @@ rload     load    0      50
 * The swing is taken in 5 ns windows.
 .control
 set num_threads=1
-save v(xdut.xcore.xhp.bias) v(rf_out) v(xdut.xcore.lift) v(xdut.xcore.xhp.pmid) i(vrep_lift) i(vrep_pump)
-+ v(xdut.xcore.xhp.mid) v(xdut.xcore.xhp.dnw)
+save v(xdut.bias_p) v(rf_out) v(xdut.xbias.lift) v(xdut.xbias.xbp.pmid) i(vrep_lift) i(vrep_pump)
++ v(xdut.mid_p) v(xdut.dnw_p)
 tran 8p 255n
-meas tran bias_end avg v(xdut.xcore.xhp.bias) from=245n to=250n
+meas tran bias_end avg v(xdut.bias_p) from=245n to=250n
 meas tran out_end pp v(rf_out) from=245n to=250n
 let bias_lo=bias_end*0.98
 let bias_hi=bias_end*1.02
@@ -49,7 +49,7 @@ let t=0
 while t lt 245e-9
   let t1=t+5e-9
   meas tran swing pp v(rf_out) from=$&t to=$&t1
-  meas tran level avg v(xdut.xcore.xhp.bias) from=$&t to=$&t1
+  meas tran level avg v(xdut.bias_p) from=$&t to=$&t1
   if (swing lt out_lo) or (swing gt out_hi) or (level lt bias_lo) or (level gt bias_hi)
     let settle=t1
   end
@@ -59,8 +59,8 @@ let settle_ns=1e9*settle
 let bias_v=bias_end
 
 * DC current of each path into the gate
-let lift_drop=v(xdut.xcore.lift)-v(xdut.xcore.xhp.bias)
-let pump_drop=v(xdut.xcore.xhp.pmid)-v(xdut.xcore.xhp.bias)
+let lift_drop=v(xdut.xbias.lift)-v(xdut.bias_p)
+let pump_drop=v(xdut.xbias.xbp.pmid)-v(xdut.bias_p)
 meas tran drop_lift avg lift_drop from=245n to=250n
 meas tran drop_pump avg pump_drop from=245n to=250n
 meas tran i_rep_lift avg i(vrep_lift) from=245n to=250n
@@ -69,8 +69,8 @@ let gate_lift_ua=-1e6*drop_lift*i_rep_lift
 let gate_pump_ua=-1e6*drop_pump*i_rep_pump
 
 * isolated well's junctions, forward voltage over the whole run
-let well_top=v(xdut.xcore.xhp.mid)-v(xdut.xcore.xhp.dnw)
-let well_bottom=-v(xdut.xcore.xhp.dnw)
+let well_top=v(xdut.mid_p)-v(xdut.dnw_p)
+let well_bottom=-v(xdut.dnw_p)
 meas tran well_top_fwd_v max well_top
 meas tran well_bottom_fwd_v max well_bottom
 print settle_ns bias_v gate_lift_ua gate_pump_ua well_top_fwd_v well_bottom_fwd_v

@@ -32,7 +32,9 @@ Rcode0   c0_s   code0  1k
 * ---------------------------------------------------------------------------
 * Core, chokes, balun and load
 * ---------------------------------------------------------------------------
-Xcore    gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd 0 pa_core
+Xcore    gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n
++ code3 code2 code1 code0 vdd 0 pa_core
+Xbias    gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n vdd 0 pa_bias
 Xchp     vdd drain_p pa_choke
 Xchn     vdd drain_n pa_choke
 Xbal     drain_p drain_n rf_out 0 pa_balun

@@ -13,7 +13,9 @@
 * Signal path
 * ---------------------------------------------------------------------------
 XDRV  rf_in en gate_p gate_n rf_on vdd_drv vss pa_driver
-XCORE gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd_pa vss pa_core
+XCORE gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n
++ code3 code2 code1 code0 vdd_pa vss pa_core
+XBIAS gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n vdd_pa vss pa_bias
 XCHP  vdd_pa drain_p     pa_choke
 XCHN  vdd_pa drain_n     pa_choke
 XBAL  drain_p drain_n rf_out vss pa_balun

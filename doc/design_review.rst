@@ -581,3 +581,89 @@ sign-off run. The following table gives them.
      - Code sweep at every corner: det drift between the last two
        40-period windows is 0.001 mV or less at tt and under 0.07 mV at
        slow, slow_cold and fast, in each corner's table for the model.
+
+7. Findings on the drawn core
+-----------------------------
+
+Drawing the core changed the block list, so the split and the extracted
+netlist were read the same way before the sign-off was moved onto them. The
+runs are ``signoff sim`` and design runs at slow unless named, with the core
+extracted from its layout (doc/layout.rst). The following table gives the
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Run and outcome
+   * - 43
+     - The extraction gives no device for a well junction, so a drawn core
+       holding the isolbox of each cascode well could never match its
+       schematic. The pump, lift and gate clamp would also have to be drawn
+       before any row could run on the extracted core.
+     - Serious
+     - The drawn cell pa_core holds the switches, cascodes, fixed drain
+       capacitors and bank. The gate bias, lift, pump, the wells' isolbox
+       models and their 20 kohm resistors moved to the schematic cell
+       pa_bias, on the core's new ports bias, mid and dnw of each half.
+       The core's estimated wire loads were removed with the split.
+     - LVS match on pa_core. cal at tt on the split schematic, before the
+       layout: +11.51 dBm, 27.9 % PAE, 50.5 mW, code 0 in 5 steps (was
+       +11.46 dBm and 49.7 mW with the wire estimates).
+   * - 44
+     - Magic writes one MOS instance a finger, while the kit's models take
+       a multi-finger device's finger count from ng. The two forms differ:
+       a 384 um lv nmos shows 0.62 pF of gate capacitance at 1.2 V with
+       ng=16 and 0.77 pF as sixteen single fingers, and cal at slow gave
+       +9.97 dBm and 27.3 % PAE on the instance a finger netlist against
+       +9.13 dBm and 23.6 % with the fingers merged.
+     - Serious
+     - ``make layout`` merges each drawn device's fingers into one
+       instance with ng and its summed diffusion areas, and the parallel
+       wiring capacitors into one (lastune/fingers.py, tested in
+       tests/test_fingers.py). Both configurations simulate that netlist
+       through their ``extracted`` key. It holds all of Magic's
+       capacitance. The lower figures are the ones signed off.
+     - cal at slow on the merged netlist: +9.13 dBm, 23.6 % PAE, 34.5 mW,
+       code 0 in 5 steps. The held-code sweep deck at code 0 gives the same
+       figures within 0.001 dB (design run).
+   * - 45
+     - The instance a finger netlist doubled cal's run time at slow (12
+       minutes against 6 on the schematic), which would take CI past its
+       200 CPU minutes.
+     - Serious
+     - Merged fingers (finding 44): 32 MOS instances in the core instead
+       of 145.
+     - The Run time table in the README, from the clean-clone CI run.
+   * - 46
+     - The kit's deep n-well ring generator leaves its top band of thick
+       oxide 0.85 um wide after rounding, against the 0.86 um minimum.
+     - Minor
+     - The script draws the top tap and its well 10 nm deeper.
+     - DRC with the kit's KLayout deck: no error.
+   * - 47
+     - The core_stress row rates every device of the core, while a bench
+       with the driver, bias and calibration path around it would rate
+       theirs too.
+     - Minor
+     - ``lastune.stress --within xdut.xcore`` rates only the devices under
+       the core's instance (tested in tests/test_stress.py).
+     - core bench at fast, code 8, power-up and stop events: 0.984 on a
+       switch, whose drain (mid) peaks at 1.57 V against 1.6 V. The
+       cascodes peak at 2.06 V across drain and source (0.69).
+   * - 48
+     - A planted slip that draws the cascode on the substrate with its
+       body at vss in both views passes DRC and LVS.
+     - Minor
+     - None in the design. The core bench at fast gave 0.951 for it on
+       the instance a finger netlist (2.85 V from the cascode's drain to
+       its body), inside the rating,
+       so the isolated well is kept for the loss it saves at slow
+       (finding 31) and is guarded by LVS, which fails when its tie is
+       left out (planted fault well_tie).
+     - core bench at fast on the slip, design run on the instance a
+       finger netlist: 0.951. Not rerun on the merged netlist.

@@ -527,3 +527,44 @@ fix that went in. The runs are schematic runs at the corner named.
    the gate settles within about 220 ns at slow, code 8, and the sweep now
    runs 300 ns a code, which leaves det drift under 0.07 mV at every code
    and corner.
+
+5. Layout
+---------
+
+5.1 Magic commands shadowed by the script's procedures
+   The first build of the whole core placed no bank, and Magic printed
+   "Cell list couldn't be read". The script's helpers were named rect,
+   pin, place and instance, and instance is also a Magic command that the
+   kit's generators call. The helpers now have names that no Magic command
+   uses (paint_box, place_cell and so on).
+
+5.2 Stale cells read back
+   A rebuild in the same folder read the previous run's pa_half.mag and its
+   generated devices, whose random names no longer matched, and wrote no
+   GDS. ``make gds`` now empties build/gds before Magic runs.
+
+5.3 Thick oxide 5 nm short at the ring's top
+   DRC failed TGO.f once at the top of each cascode's deep n-well ring,
+   whose thick-oxide band came out 0.85 um wide after rounding while the
+   other three sides were 0.86 um. The top tap and its well are drawn 10 nm
+   deeper (doc/design_review.rst, finding 46).
+
+5.4 Gate bars notched on Metal2
+   The switch's gate bars were first joined to the gate spine by short
+   Metal2 stubs, which left 0.2 um notches against the generator's own
+   Metal2 (M2.b). The stubs now run the whole length of each bar.
+
+5.5 Extracted core better than the schematic
+   cal at slow on Magic's netlist gave +9.97 dBm and 27.3 % PAE, well above
+   the schematic's +9.25 dBm and 23.5 %. Magic writes one instance a
+   finger, and the kit's models treat sixteen single-finger instances
+   differently from one instance with ng=16 (0.77 pF against 0.62 pF of
+   gate capacitance on a 384 um lv nmos). The fingers are merged into ng
+   instances before simulation, which gives +9.13 dBm and 23.6 %
+   (doc/design_review.rst, finding 44).
+
+5.6 Extraction stopped the build on an LVS failure
+   ``signoff extract`` runs the match and fails on a mismatch, so a layout
+   fault built with ``make layout`` never reached the sign-off's own LVS.
+   The GDS has its own target (``make gds``), which the layout fault
+   builds.

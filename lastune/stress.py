@@ -334,7 +334,7 @@ def chunks(words):
     return [words[start:start + SAVE_PER_LINE] for start in range(0, len(words), SAVE_PER_LINE)]
 
 
-def build(deck_path, header_path, netlist_path, root, folder):
+def build(deck_path, header_path, netlist_path, root, folder, within=None):
     """Text of the run deck, the rated devices, and the measured node pairs."""
     header = Path(header_path).read_text()
     deck_text = Path(deck_path).read_text(errors="replace")
@@ -353,6 +353,10 @@ def build(deck_path, header_path, netlist_path, root, folder):
     _, known = library(netlist_lines)
     top, known = library(circuit, known)
     devices = flatten(top, known, global_nodes(netlist_lines + circuit))
+    if within:
+        devices = [device for device in devices if device.path == within or device.path.startswith(within + ".")]
+        if not devices:
+            raise StressError(f"{deck_path} has no kit device under {within}")
     found = pairs(devices)
     nodes = sorted({node for key in found for node in key} - {"0"})
 
@@ -436,8 +440,13 @@ def describe(ratio, device, pair, peak, rating):
 
 def main(arguments):
     try:
+        within = None
+        if arguments[:1] == ["--within"]:
+            if len(arguments) < 2:
+                raise StressError("--within needs an instance path")
+            within, arguments = arguments[1].lower(), arguments[2:]
         if not arguments:
-            raise StressError("usage: python3 -m lastune.stress DECK [DECK ...]")
+            raise StressError("usage: python3 -m lastune.stress [--within INSTANCE] DECK [DECK ...]")
         settings = {key: os.environ.get(f"SIGNOFF_{key}") for key in ("HEADER", "NETLIST", "DIR")}
         if missing := [f"SIGNOFF_{key}" for key, value in settings.items() if not value]:
             raise StressError(f"{', '.join(missing)} not set")
@@ -454,7 +463,7 @@ def main(arguments):
         for path in arguments:
             place = folder / Path(path).stem
             place.mkdir(parents=True, exist_ok=True)
-            builds.append((*build(path, settings["HEADER"], settings["NETLIST"], root, place), place))
+            builds.append((*build(path, settings["HEADER"], settings["NETLIST"], root, place, within), place))
 
         reports = simulate_all([(text, place) for text, _, _, place in builds])
         runs = [(name, devices, peaks(report, found))

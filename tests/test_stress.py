@@ -244,8 +244,19 @@ def test_command_fails_when_ngspice_fails(stand_in, capsys):
     assert not (stand_in / "run" / "stress.csv").exists()
 
 
+def test_command_within_one_instance(stand_in, capsys):
+    assert stress.main(["--within", "xdut.xc2", "search.sp", "stop.sp"]) == 0
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0] == "rating_ratio = 0.2400"
+    assert printed[1] == "rated_devices = 1"
+    assert printed[2].startswith("worst is xdut.xc2 (cap_cmim)") and printed[2].endswith("in stop.sp")
+
+
 @pytest.mark.parametrize("arguments, message", [
     ([], "usage"),
+    (["--within"], "needs an instance path"),
+    (["--within", "xdut"], "usage"),
+    (["--within", "xdut.xc", "search.sp"], "no kit device under xdut.xc"),
     (["search.sp", "missing.sp"], "missing.sp does not exist"),
     (["search.sp", "search.sp"], "share a name"),
 ])

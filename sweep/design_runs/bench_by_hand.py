@@ -16,7 +16,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kit import CORNERS, SPICEINIT, models
 
-LEAVES = ["pa_driver", "pa_core", "pa_detector", "pa_track_hold", "pa_comparator", "pa_logic_io"]
+LEAVES = ["pa_driver", "pa_core", "pa_bias", "pa_detector", "pa_track_hold", "pa_comparator", "pa_logic_io"]
 LEVELS = ["lastune", "pa_output"]
 RUNS = os.path.join("build", "design_runs", "bench")
 

@@ -12,6 +12,11 @@ CORNERS = {
     "slow":      ("ss", 1.08, 85, "wcs", "wcs", 1.03),
     "slow_cold": ("ss", 1.08, -20, "wcs", "wcs", 1.03),
     "fast":      ("ff", 1.32, -20, "bcs", "bcs", 0.97),
+
+    # crossings of the specification's ranges, design runs only
+    "fast_hot_low": ("ff", 1.08, 85, "typ", "typ", 1.0),
+    "slow_bcs":     ("ss", 1.08, 85, "bcs", "bcs", 0.97),
+    "fast_wcs":     ("ff", 1.32, -20, "wcs", "wcs", 1.03),
 }
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(

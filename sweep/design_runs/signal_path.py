@@ -23,7 +23,7 @@ PERIODS = 40
 RUNS = os.path.join("build", "design_runs", "signal_path")
 
 SAVED = ["v(rf_out)", "i(vsense_load)", "i(vsup_pa)", "i(vsup_drv)", "v(rf_in)", "i(vsrc_rf)",
-         "v(drain_p)", "v(gate_p)", "v(xcore.xhp.mid)", "v(xcore.xhp.bias)"]
+         "v(drain_p)", "v(gate_p)", "v(mid_p)", "v(bias_p)"]
 
 
 # ---------------------------------------------------------------------------
@@ -35,7 +35,7 @@ def deck(corner, code, cells, ns, saved):
     bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
     codes = "\n".join(f"vcode{3 - index} code{3 - index} 0 pwl(0 0 5n {bit * vdd})" for index, bit in enumerate(bits))
     include = "\n".join(f".include {os.path.abspath(os.path.join(cells, name))}"
-                        for name in ("pa_driver.spice", "pa_core.spice", "pa_output.spice"))
+                        for name in ("pa_driver.spice", "pa_core.spice", "pa_bias.spice", "pa_output.spice"))
     return f"""* signal path, {corner}, code {code}
 {models(corner)}
 .param per={1 / F0}
@@ -59,7 +59,9 @@ ren       en_src  en     50
 {codes}
 
 xdrv      rf_in en gate_p gate_n rf_on vdd_drv 0 pa_driver
-xcore     gate_p gate_n drain_p drain_n code3 code2 code1 code0 vdd_pa 0 pa_core
+xcore     gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n
++ code3 code2 code1 code0 vdd_pa 0 pa_core
+xbias     gate_p gate_n drain_p drain_n bias_p bias_n mid_p mid_n dnw_p dnw_n vdd_pa 0 pa_bias
 xchp      vdd_pa drain_p pa_choke
 xchn      vdd_pa drain_n pa_choke
 xbal      drain_p drain_n rf_out 0 pa_balun
@@ -112,8 +114,8 @@ def figures(data, vdd):
         "drain_eff_pct": 100 * pout / pa,
         "pdc_pa_mw": 1e3 * pa,
         "pdc_drv_mw": 1e3 * drv,
-        "bias_v": measure.mean(t, column(data, "v(xcore.xhp.bias)"), F0, PERIODS),
-        "mid_peak_v": column(data, "v(xcore.xhp.mid)")[inside].max(),
+        "bias_v": measure.mean(t, column(data, "v(bias_p)"), F0, PERIODS),
+        "mid_peak_v": column(data, "v(mid_p)")[inside].max(),
         "drain_peak_v": drain[inside].max(),
         "drain_at_turn_on_v": float(np.interp(turn_on, t, drain).mean()),
         "h2_dbc": measure.h2_dbc(t, column(data, "i(vsense_load)"), F0, PERIODS),
