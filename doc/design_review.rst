@@ -667,3 +667,23 @@ findings.
        left out (planted fault well_tie).
      - core bench at fast on the slip, design run on the instance a
        finger netlist: 0.951. Not rerun on the merged netlist.
+   * - 49
+     - At ff, 1.08 V, 85 C, a crossing inside the specification's ranges,
+       the gate clamp holds the cascode gate at 1.25 V and cal gives
+       +8.21 dBm (schematic, doc/crossings.rst).
+     - Serious
+     - None yet. A clamp that follows the switch node's peak rather than
+       two thresholds is proposed. A gate held at 1.45 V by an ideal
+       source gave +9.55 dBm there (design run, ideal element, outside
+       CI).
+     - signoff/pending, crossing_fast_hot_low. The case becomes a corner
+       of signoff/lastune.toml once mended.
+   * - 50
+     - Mismatch of the switch pair spreads h2 widely: at tt the 30 seeds
+       give a mean of -35.1 dBc, a sigma of 3.3 dB and a worst of
+       -27.6 dBc against -36.9 dBc nominal (signal path at code 0,
+       schematic, doc/mismatch.rst).
+     - Minor
+     - None, h2 is a stretch row. The spread comes mostly from the kit's
+       per-device length and width terms, which do not shrink with area.
+     - Design run over 30 seeds, doc/mismatch.csv.

@@ -122,8 +122,9 @@ capacitance through their perimeter, and the wider fingers add 1.4 % to
 ---------------
 
 ``signoff run signoff/pa_core.toml`` runs the kit's KLayout DRC deck, LVS
-of Magic's flattened extraction against cells/pa_core.spice, and the core
-bench. Density and antenna rules are not run. The following table gives
+of Magic's flattened extraction against cells/pa_core.spice, the core
+bench and the planted faults, and ends SIGNOFF PASS in the clean-clone CI
+run. Density and antenna rules are not run. The following table gives
 the outcome.
 
 .. list-table::
@@ -134,7 +135,9 @@ the outcome.
    * - DRC, kit's KLayout deck
      - no error
    * - LVS
-     - match, 16 ports
+     - 58 devices and 16 ports match
+   * - Planted faults
+     - clamp_sense caught by core_stress (1.455), well_tie caught by LVS
    * - Extraction
      - capacitance only, 1.29 pF of wiring capacitance in all
    * - core_stress, fast, code 8, power-up and stop events

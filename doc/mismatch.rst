@@ -8,9 +8,10 @@ Mismatch
 The figures in this section are design runs outside CI on the schematic,
 with the kit's mismatch model sections for MOS devices, resistors and MIM
 capacitors at the corner named. Each run has 30 samples, seeds 1 to 30, one
-seed a sample, and one nominal sample on the corner's plain models. No
-layout is drawn, so no figure here comes from an extracted netlist, and none
-signs anything off. ``python3 sweep/design_runs/mismatch.py`` makes every run
+seed a sample, and one nominal sample on the corner's plain models. The
+core ran as its schematic (cells/pa_core.spice with the drawn finger
+counts), not as its extracted netlist, and no figure here signs anything
+off. ``python3 sweep/design_runs/mismatch.py`` makes every run
 below on one copy of the cells and writes ``doc/mismatch.csv``, a generated
 file that holds each figure's nominal value, mean, sigma, minimum and
 maximum. The comparator's own offset is the sign-off's offset row and is not

@@ -338,6 +338,22 @@ proc bank::switches {} {
 # ---------------------------------------------------------------------------
 # One inverter above the other: tap, nmos, input, pmos in its well, well tap.
 # Sources run left to the supply lines, drains right to the output line.
+# One side of an inverter: even stripes to the output, odd ones to the rail
+proc bank::driver_half {generator w fingers y rail_x output_x} {
+    variable lv_pitch
+    variable driver_x
+    fet $generator $w 0.13 $fingers [expr {$driver_x + $w / 2}] $y 270 1
+    set index 0
+    foreach stripe [stripes $y $fingers $lv_pitch 1] {
+        if {$index % 2 == 0} {
+            to_line [expr {$driver_x + $w - 0.1}] $output_x $stripe
+        } else {
+            to_line [expr {$driver_x + 0.1}] $rail_x $stripe
+        }
+        incr index
+    }
+}
+
 proc bank::inverter {y wn nn wp np input_x output_x} {
     variable lv_pitch
     variable driver_x
@@ -354,29 +370,11 @@ proc bank::inverter {y wn nn wp np input_x output_x} {
     to_line [expr {$x0 + 0.4}] $vss_x $y
 
     set y_n [expr {$y + 0.8}]
-    fet sg13_lv_nmos $wn 0.13 $nn [expr {$x0 + $wn / 2}] $y_n 270 1
-    set index 0
-    foreach stripe [stripes $y_n $nn $p 1] {
-        if {$index % 2 == 0} {
-            to_line [expr {$x0 + $wn - 0.1}] $output_x $stripe
-        } else {
-            to_line [expr {$x0 + 0.1}] $vss_x $stripe
-        }
-        incr index
-    }
+    driver_half sg13_lv_nmos $wn $nn $y_n $vss_x $output_x
 
     set y_input [expr {$y_n + $nn * $p + 0.7}]
     set y_p [expr {$y_n + $nn * $p + 1.4}]
-    fet sg13_lv_pmos $wp 0.13 $np [expr {$x0 + $wp / 2}] $y_p 270 1
-    set index 0
-    foreach stripe [stripes $y_p $np $p 1] {
-        if {$index % 2 == 0} {
-            to_line [expr {$x0 + $wp - 0.1}] $output_x $stripe
-        } else {
-            to_line [expr {$x0 + 0.1}] $vdd_x $stripe
-        }
-        incr index
-    }
+    driver_half sg13_lv_pmos $wp $np $y_p $vdd_x $output_x
 
     # input on the gate bar
     gate_bar $x0 -1 [expr {$y_n + 0.5 * $p - 0.13}] [expr {$y_p + ($np - 0.5) * $p + 0.13}]

@@ -5,7 +5,7 @@ lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for 
 ```
  rf_in (50 ohm)
    |
- [pa_driver] --gate_p/gate_n--> [pa_core: lv switch + hv cascode x2, gate pump and clamp, 4-bit bank]
+ [pa_driver] --gate_p/gate_n--> [pa_core, drawn: lv switch + hv cascode x2, 4-bit bank] <--> [pa_bias: gate lift, pump and clamp, wells]
    | rf_on                              | drain_p / drain_n
    |                       [chokes to vdd_pa] [transformer balun] ---- rf_out --- 50 ohm
    |                                                             |
@@ -18,30 +18,31 @@ lastune is a 2.44 GHz current-mode class-D power amplifier IP on IHP SG13G2 for 
    +------------> [pa_logic_io] <---> [hill_climb, SystemVerilog in d_cosim] -- code, trim, track, strobe
 ```
 
-The following table gives the specification's rows as measured by `signoff run signoff/lastune.toml` on the schematic (no layout is drawn yet, and no figure comes from the model or an extracted netlist). Every figure is from the bench named in its row, run at the corner of its column with the kit's models. Rows marked open are on `signoff/pending` with their reasons.
+The following table gives the specification's rows as measured by `signoff run signoff/lastune.toml` in the clean-clone CI run (Run time, below). The drawn core (pa_core) is simulated from its extracted layout, with capacitance only and its fingers merged (doc/layout.rst), and every other block from its schematic. No figure comes from the model. Every figure is from the bench named in its row, run at the corner of its column with the kit's models. Rows marked open are on `signoff/pending` with their reasons. The sign-off's own table calls every row of this configuration "on the schematic", although its netlists folder shows pa_core taken from the extracted netlist.
 
 | Row | Limit | Bench | tt | slow | slow_cold | fast | State |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= +9 dBm | cal | +11.46 dBm | | | | met |
-| function | >= +9 dBm | cal | +11.46 dBm | +9.23 dBm | +10.48 dBm | +12.77 dBm | met |
-| pout_slow | >= +9 dBm, extracted core | cal | | +9.23 dBm (schematic) | | | met on the schematic, no layout |
-| pae_slow | >= 25 %, extracted core | cal | | 23.8 % (schematic) | | | open, no layout |
-| supply_power_tt | <= 55 mW | cal | 49.7 mW | | | | met |
+| function_tt | >= +9 dBm | cal | +11.15 dBm | | | | met |
+| function | >= +9 dBm | cal | +11.15 dBm | +9.13 dBm | +10.56 dBm | +12.32 dBm | met |
+| pout_slow | >= +9 dBm, extracted core | cal | | +9.13 dBm | | | met |
+| pae_slow | >= 25 %, extracted core | cal | | 23.6 % | | | open, three levers priced |
+| supply_power_tt | <= 55 mW | cal | 47.3 mW | | | | met |
 | search_steps | <= 6 | cal | 5 | | | | met |
-| h2 (stretch) | <= -35 dBc | cal | -34.4 dBc | -38.3 dBc | -35.9 dBc | -32.0 dBc | unmet, gates nothing |
-| pae_tt (stretch) | >= 40 % | cal | 28.1 % | | | | unmet, gates nothing |
-| stability | <= 0.1, worst of four load phases | stab | 1.2e-6 | 5.6e-7 | 7.3e-7 | 9.4e-7 | met |
-| startup | <= 200 ns | startup | 65 ns | 160 ns | 165 ns | 50 ns | met |
-| stress | <= 1.0 | stress | | | | 0.953 | met |
+| h2 (stretch) | <= -35 dBc | cal | -37.4 dBc | -42.7 dBc | -39.7 dBc | -36.3 dBc | met, gates nothing |
+| pae_tt (stretch) | >= 40 % | cal | 27.4 % | | | | unmet, gates nothing |
+| stability | <= 0.1, worst of four load phases | stab | | | 1.3e-6 (worst corner) | | met |
+| startup | <= 200 ns | startup | | 160 ns (worst corner) | | | met |
+| stress | <= 1.0 | stress | | | | 0.985 | met |
 | comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.29 mV | | | | met |
+| core_stress (pa_core) | <= 1.0, extracted core at code 8 | core | | | | 0.984 | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-At tt the amplifier draws 49.7 mW in all (40.9 mW amplifier, 8.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.4 mW in the chokes and 3.6 mW in the network. The search settles on code 0 after 5 steps at every corner, with 35.1 mW in all at slow. Each cascode gate is fed from the drains' doubler alone once started: cal prints 41.4 uA into the gate from that path at tt, 17.1 uA at slow, 19.1 uA at slow_cold and 69.3 uA at fast, and 0.02 uA or less from the start-up pump, with the gate at 1.61 V, 1.66 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.23 dB on the schematic, and the PAE there is 1.25 points short of its row before extraction (doc/sizing.rst, section 7). The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data. The figures are from the clean-clone CI run's `signoff run signoff/lastune.toml` (Run time, below), and agree within 0.001 dB and 0.01 points with those of `signoff sim` of each bench in the working tree where both were run.
+`signoff run signoff/pa_core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck finds no error, LVS matches, and both planted faults are caught. At tt the amplifier draws 47.3 mW in all (39.6 mW amplifier, 7.6 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.3 mW in the chokes and 3.3 mW in the network. The search settles on code 0 after 5 steps at every corner, with 34.5 mW in all at slow. Each cascode gate is fed from the drains' doubler alone once started: cal prints 39.3 uA into the gate from that path at tt, 16.3 uA at slow, 18.8 uA at slow_cold and 66.0 uA at fast, and 0.02 uA or less from the start-up pump, with the gate at 1.61 V, 1.65 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.13 dB on the extracted core, and the PAE there is 1.4 points short of its row. The switches and cascodes dissipate 17.2 mW of the 29.1 mW amplifier supply at slow, since no code switches at zero voltage. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data.
 
-The code sweep in doc/ (`make sweep`, schematic, doc/sizing.rst section 5) holds each code for 300 ns at every corner. Pout, PAE and det all fall monotonically from code 0 to code 15 at every corner, so the detector's maximum is the PAE optimum, code 0, everywhere. No code switches at zero voltage: the drain sits at 1.30 V to 1.90 V at switch turn-on. Removing the fixed drain capacitor would move the PAE optimum toward code 3 but lower it by up to 0.33 points, because the bank's on bits are lossier than a fixed MIM capacitor, so the fixed part stays.
+The code sweep in doc/ (`make sweep`, schematic core before the layout, doc/sizing.rst section 5) holds each code for 300 ns at every corner. Pout, PAE and det all fall monotonically from code 0 to code 15 at every corner, so the detector's maximum is the PAE optimum, code 0, everywhere. No code switches at zero voltage: the drain sits at 1.30 V to 1.90 V at switch turn-on. Removing the fixed drain capacitor would move the PAE optimum toward code 3 but lower it by up to 0.33 points, because the bank's on bits are lossier than a fixed MIM capacitor, so the fixed part stays. The crossing corners (doc/crossings.rst) and the mismatch runs (doc/mismatch.rst) are schematic design runs. At ff, 1.08 V, 85 C the output falls to +8.21 dBm, which is listed on `signoff/pending`.
 
 ## Blocks
 
@@ -50,7 +51,8 @@ The amplifier is built from the following blocks, one hand-written SPICE subcirc
 | Block | Subcircuit | Content |
 |---|---|---|
 | Driver | pa_driver | Tapered sg13_lv inverter chains from one 50 ohm input, a pass gate in the complement path, a gated second stage, a final stage (100 um pmos, nmos at half of it) on a switched rail that holds each gate above vdd/2 for 51 % to 54 % of the period, RF sense (rf_on) and a common turn-off through matched resistors in about 10 ns |
-| Core | pa_core | 384 um sg13_lv switches under 768 um sg13_hv cascodes in isolated p-wells whose deep n-well hangs on 20 kohm, cascode gates fed through 20 kohm from a cross-coupled hv doubler on the drains (lift) and held by a shunt clamp (two lv pmos sensing into a 200 um hv shunt), a start-up pump on the switch drive behind an lv pmos switch that opens once lift is up, 0.1 pF fixed drain capacitance, 4-bit differential cap_cmim bank with sg13_hv series and shunt switches |
+| Core (drawn) | pa_core | 384 um sg13_lv switches (16 fingers) under 768 um sg13_hv cascodes (16 fingers) in isolated p-wells, 0.1 pF fixed drain capacitance, 4-bit differential bank of 44 fF cap_cmim units in common centroid with sg13_hv series and shunt switches; drawn in Magic (doc/layout.rst) |
+| Bias | pa_bias | Cascode gates fed through 20 kohm from a cross-coupled hv doubler on the drains (lift) and held by a shunt clamp (two lv pmos sensing into a 200 um hv shunt), a start-up pump on the switch drive behind an lv pmos switch that opens once lift is up, the cascode wells' junctions (isolbox) with their deep n-well on 20 kohm |
 | Output network | pa_choke, pa_balun | 6 nH chokes of Q 15 at f0 on their own DC resistance (table below), transformer balun (6.5 nH primary across the drains, turns ratio 1.15, coupling 0.75, 40 fF inter-winding at each hot end, 1.5 pF series capacitor to the port), balun windings of Q 15 as a series resistance, every inductance scaled by lspread |
 | Detector | pa_detector | 0.6 pF cap_cmim from rf_out into a 120 um sg13_hv source follower biased by a replica, 2 pF hold and two RC sections |
 | Track-and-hold pair | pa_track_hold | Two transmission-gate cells with half-size dummies and 0.2 pF holds |
@@ -72,39 +74,40 @@ Both holds track the detector from the moment en and rf_on are both high and are
 
 ## Set-up and use
 
-The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off, and a run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`.
+The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus Verilog, Magic, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip and KLayout's Python module, and the sign-off command `signoff`. `signoff` is the project's sign-off: only a run that ends in SIGNOFF PASS is signed off, and a run that ends in SIGNOFF OPEN has every failing item on `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the search logic for d_cosim and runs the whole amplifier at typical (bench cal) |
+| `make` | Builds the search logic for d_cosim and the drawn core, and runs the whole amplifier at typical (bench cal) |
+| `make layout` | Builds the core's GDS from `layout/pa_core.tcl` in Magic, extracts it and writes the merged netlist `build/gds/pa_core.spice` |
 | `make test` | Builds the logic and runs the measurement tests and the logic's Icarus bench |
 | `make signoff` | Runs `signoff run signoff/lastune.toml` |
 | `make sweep` | Runs the 16-code sweep at every corner and writes `doc/code_sweep_CORNER.csv` and `.png` |
 
-`bash .ci/run` installs Icarus Verilog where it is missing, builds from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Benches without a row (driver, tank, stack, bank, detector, calpath, trim) are not run by `signoff run`; their figures in doc/ come from `python3 sweep/design_runs/bench_by_hand.py BENCH CORNER`.
+`bash .ci/run` installs Icarus Verilog where it is missing, builds the logic and the drawn core from source, runs `make test` (which installs the Python packages), runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. Benches without a row (driver, tank, stack, bank, detector, calpath, trim) are not run by `signoff run`; their figures in doc/ come from `python3 sweep/design_runs/bench_by_hand.py BENCH CORNER`.
 
 ### Run time
 
-CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` of this tree (8 cores, empty HOME, CI=true, nothing else running) took 17.9 minutes and 100 CPU minutes (user 5967 s, system 28 s), with `make test` passing 75 tests and both configurations ending SIGNOFF OPEN on their pending items. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread, which sum to a little more than its CPU time. Owed lines are estimates.
+CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` of this tree (8 cores, empty HOME, CI=true, nothing else running) took 26.9 minutes and 110.7 CPU minutes (user 6611 s, system 32 s), with `make test` passing 93 tests, signoff/lastune.toml ending SIGNOFF OPEN on its pending items and signoff/pa_core.toml ending SIGNOFF PASS. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread. Owed lines are estimates.
 
 | Bench | Runs | CPU minutes | Basis |
 |---|---|---|---|
-| cal | tt, slow, slow_cold, fast | 8.1, 6.1, 6.1, 11.1 | measured, search done at 592 ns |
-| stress | search and stop events at fast, side by side | 15.4 (11.2 and 4.2) | measured |
-| stab | four load phases at four corners | 26.3 | measured |
-| startup | four corners | 14.2 | measured |
-| offset | 30 mismatch samples at tt | 16.7 | measured |
-| Built, sum | | 104.1 | |
-| pa_core DRC, LVS and extraction | one | 5 | owed, estimate |
-| Extracted core in cal, stab, startup and stress | as above | 26 | owed, 30 % on the schematic's time |
-| core_stress, extracted core at fast, code 8 | one | 4 | owed, like the stop-event run |
+| cal, extracted core | tt, slow, slow_cold, fast | 9.2, 6.9, 6.9, 11.1 | measured, search done at 592 ns |
+| stress | search and stop events at fast, side by side | 15.5 (11.7 and 3.9) | measured |
+| stab | four load phases at four corners | 27.4 | measured |
+| startup | four corners | 14.1 | measured |
+| offset | 30 mismatch samples at tt | 14.8 | measured |
+| pa_core DRC, LVS and extraction, and make layout | one | 1 | measured, under a minute |
+| core_stress, extracted core at fast, code 8 | one | 3.9 | measured |
+| Planted faults of pa_core | clamp_sense (core bench), well_tie (GDS and LVS) | 4.4 | measured |
+| Built, sum | | 115.2 | |
 | model block runs | four corners, with the trim's range at codes 0, 32 and 63 | 16 | owed, estimate |
-| agree | tt | 5 | owed, estimate |
+| agree | tt, extracted core | 5 | owed, estimate |
 | trim residual | 30 mismatch samples at tt | 0 | run by hand outside CI (26 CPU minutes, 52 s a sample), since the model takes the trim's unit and range from its block runs |
 | hill_rtl | logic bench and reset test | 0.2 | owed, the present logic bench runs in under a second |
 | hill_flow | one | 5 | owed, estimate |
-| Planted faults | two in circuits, one in the layout, one in the logic, on short benches | 20 | owed, estimate |
-| Total | | 185.3 | |
+| Planted faults still owed | one in a circuit that moves a model figure, one in the logic | 10 | owed, estimate |
+| Total | | 151.4 | |
 
 ## Layout of the repository
 
@@ -114,7 +117,8 @@ CI may run on a 2-core machine and must finish there within 120 minutes, so the 
 | `rtl/` | The hill-climb search, its one-vector wrapper for d_cosim and its Icarus testbench |
 | `benches/` | Plain ngspice decks run by `signoff` |
 | `lastune/` | Measurement (FFT of load and supply currents), the cal post-processor, the stress check and the code sweep |
-| `sweep/` | The code sweep's configuration and the design runs outside CI (signal path at a held code, sign-off decks by hand on a cell folder, the sweep deck at chosen codes of a cell variant, the trim bench over mismatch samples, the stack's on-resistance, runs with ideal switches or drive) |
-| `signoff/` | The sign-off configuration, the locked limits and the list of open items |
-| `doc/` | Design review table, design failures, sizing of the stack and network, the code sweep's tables and plots |
+| `sweep/` | The code sweep's configuration and the design runs outside CI (signal path at a held code, sign-off decks by hand on a cell folder, the sweep deck at chosen codes of a cell variant, the trim bench over mismatch samples, the stack's on-resistance, the crossing corners, the mismatch runs, runs with ideal switches or drive) |
+| `layout/` | The Magic scripts of the drawn core and its bank, the resistor implant fix for the GDS, the extraction's configuration and the layout picture's script |
+| `signoff/` | The sign-off configurations (lastune, and pa_core for the drawn core), the locked limits and the list of open items |
+| `doc/` | Design review table, design failures, sizing of the stack and network, the code sweep's tables and plots, the core's layout, the crossing corners and the mismatch runs |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` |
