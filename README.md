@@ -88,7 +88,7 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 
 ### Run time
 
-CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` of this tree (8 cores, empty HOME, CI=true, nothing else running) took 26.9 minutes and 110.7 CPU minutes (user 6611 s, system 32 s), with `make test` passing 93 tests, signoff/lastune.toml ending SIGNOFF OPEN on its pending items and signoff/pa_core.toml ending SIGNOFF PASS. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread. Owed lines are estimates.
+CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` (8 cores, empty HOME, CI=true, nothing else running) of the commit that drew the core took 26.9 minutes and 110.7 CPU minutes (user 6611 s, system 32 s), and a second one of the next commit, which changed documents and the bank script's structure with an identical extracted netlist, took 31.9 minutes and 130.4 CPU minutes with equal figures. The first run had `make test` passing 93 tests, signoff/lastune.toml ending SIGNOFF OPEN on its pending items and signoff/pa_core.toml ending SIGNOFF PASS. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread. Owed lines are estimates.
 
 | Bench | Runs | CPU minutes | Basis |
 |---|---|---|---|
