@@ -28,6 +28,10 @@ pydeps:
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
+# code sweep, outside CI
+sweep: rtl layout
+	$(PYTHON) -m lastune.sweep
+
 # drawn core, GDS from the Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

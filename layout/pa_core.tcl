@@ -57,16 +57,28 @@ set strap_height  1.0
 set strap_pitch   1.6
 set ring_top      51.4
 
+# Lower edges of a device's straps, from the bottom
+proc strap_rows {origin width} {
+    global stripe_low strap_height strap_pitch
+    set oy [lindex $origin 1]
+    set count [expr {int(($width - 2 * $stripe_low - $strap_height) / $strap_pitch) + 1}]
+    set rows {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend rows [expr {$oy + $stripe_low + 0.3 + $index * $strap_pitch}]
+    }
+    return $rows
+}
+
 proc straps {origin pitch fingers width first_bus_x second_bus_x} {
     # even stripes to the bus on the left, odd ones to the bus on the right
-    global stripe_x0 stripe_width stripe_low strap_height strap_pitch
-    lassign $origin ox oy
-    set count [expr {int(($width - 2 * $stripe_low - $strap_height) / $strap_pitch) + 1}]
+    global stripe_x0 stripe_width strap_height
+    set ox [lindex $origin 0]
     set last_x [expr {$ox + $stripe_x0 + $pitch * $fingers + $stripe_width}]
-    for {set index 0} {$index < $count} {incr index} {
-        set y1 [expr {$oy + $stripe_low + 0.3 + $index * $strap_pitch}]
+    set index 0
+    foreach y1 [strap_rows $origin $width] {
         set y2 [expr {$y1 + $strap_height}]
         set side [expr {$index % 2}]
+        incr index
         if {$side == 0} {
             paint_box m2 [lindex $first_bus_x 0] $y1 $last_x $y2
             via_stack 2 3 [lindex $first_bus_x 0] $y1 [lindex $first_bus_x 1] $y2
@@ -84,11 +96,8 @@ proc straps {origin pitch fingers width first_bus_x second_bus_x} {
 
 proc ring_taps {origin width ring_x} {
     # a Metal1 widening of the guard ring's left side under every even strap
-    global stripe_low strap_height strap_pitch
-    lassign $origin ox oy
-    set count [expr {int(($width - 2 * $stripe_low - $strap_height) / $strap_pitch) + 1}]
-    for {set index 0} {$index < $count} {incr index 2} {
-        set y1 [expr {$oy + $stripe_low + 0.3 + $index * $strap_pitch}]
+    global strap_height
+    foreach {y1 odd} [strap_rows $origin $width] {
         set y2 [expr {$y1 + $strap_height}]
         paint_box m1 [expr {$ring_x - 0.2}] [expr {$y1 - 0.1}] [expr {$ring_x + 0.16}] [expr {$y2 + 0.1}]
         paint_box via1 [expr {$ring_x - 0.16}] $y1 [expr {$ring_x + 0.14}] $y2
