@@ -47,7 +47,7 @@ build/gds/pa_core.gds: layout/pa_core.tcl layout/pa_bank.tcl layout/gds_fix.py
 # Magic's netlist, matched to the schematic, with one instance a device
 build/gds/pa_core.spice: build/gds/pa_core.gds layout/extract.toml cells/pa_core.spice lastune/fingers.py
 	$(SIGNOFF) extract layout/extract.toml pa_core
-	$(PYTHON) -m lastune.fingers build/extracted/pa_core.spice build/gds/pa_core.spice
+	$(PYTHON) -m lastune.fingers build/extracted/pa_core.spice build/gds/pa_core.spice build/gds
 
 clean:
 	rm -rf build

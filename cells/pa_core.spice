@@ -10,7 +10,12 @@
 * pa_bias, since the extraction gives no device for them.
 .subckt pa_half gate drain bias mid vss
 XMSW  mid  gate vss vss  sg13_lv_nmos w=384u l=0.13u ng=16   ; 2.3 ohm at ss 85 C, 1.2 times the first cut for +0.3 dB at slow (doc/sizing.rst), 24 um fingers
-XMCAS drain bias mid mid sg13_hv_nmos w=768u l=0.45u ng=16   ; twice the switch, about 5 ohm at a 1.65 V gate, ss 85 C, 48 um fingers
+* The cascode is two devices of 16 fingers of 24 um, drawn so: the kit's
+* model puts a gate resistance on each instance, 20 ohm for the pair at
+* f0 against 46 ohm for one 16-finger device of 48 um, which let the
+* drains pull the gate off its bias (doc/layout.rst).
+XMCA1 drain bias mid mid sg13_hv_nmos w=384u l=0.45u ng=16   ; with XMCA2 twice the switch, about 5 ohm at a 1.65 V gate, ss 85 C
+XMCA2 drain bias mid mid sg13_hv_nmos w=384u l=0.45u ng=16
 XCFX  drain vss          cap_cmim w=8.2u l=8.2u              ; 0.1 pF, fixed part of the drain tuning
 .ends pa_half
 

@@ -687,3 +687,9 @@ findings.
      - None, h2 is a stretch row. The spread comes mostly from the kit's
        per-device length and width terms, which do not shrink with area.
      - Design run over 30 seeds, doc/mismatch.csv.
+   * - 51
+     - cal at tt, 1.08 V, 85 C gave +8.79 dBm: one 16-finger cascode
+       instance carries 46 ohm of model gate resistance.
+     - Serious
+     - Cascode drawn as two 16-finger devices of 24 um (20 ohm).
+     - cal there: +9.85 dBm.

@@ -568,3 +568,16 @@ fix that went in. The runs are schematic runs at the corner named.
    fault built with ``make layout`` never reached the sign-off's own LVS.
    The GDS has its own target (``make gds``), which the layout fault
    builds.
+
+5.7 Output under +9 dBm at typical, 1.08 V, 85 C
+   cal at tt with 1.08 V and 85 C on the extracted core gave +8.79 dBm on
+   code 0 (22.6 % PAE, cascode gate at 1.46 V), under the function_hot_low
+   row. Of the amplifier's 27.3 mW, 16.3 mW was lost in the switches and
+   cascodes. The cascode was one instance of 16 fingers of 48 um, and the
+   kit's hv model puts 45.6 ohm in series with its gate at f0, behind
+   which the drains pulled the gate off its hold. Holding the gate by an
+   ideal source at 1.55 V or 1.65 V gave only +8.86 dBm and +9.14 dBm
+   (design runs), so the clamp's level was the weaker lever. The cascode
+   is now drawn as two stacked devices of 16 fingers of 24 um (20.2 ohm),
+   and the finger merge keeps them two instances. cal there gives
+   +9.85 dBm (doc/layout.rst, section 2).

@@ -11,7 +11,7 @@ Core layout
 The drawn core (cell pa_core) holds both switches, both cascodes, the fixed
 0.1 pF drain capacitors and the 4-bit bank. The p half sits on the left and
 the n half is the same cell mirrored about the differential axis, with the
-bank between them. The core measures 198 um by 107 um. The picture
+bank between them. The core measures 198 um by 109 um. The picture
 below is made from the built GDS by ``python3 layout/plot.py
 build/gds/pa_core.gds doc/pa_core_layout.png``.
 
@@ -50,9 +50,10 @@ The following table gives the devices of one half as drawn.
      - 24 um
      - 0.13 um
    * - Cascode
-     - sg13_hv_nmos, guard ring to mid, in the kit's deep n-well ring
-     - 16
-     - 48 um
+     - sg13_hv_nmos, two devices stacked, guard rings to mid, in the kit's
+       deep n-well ring
+     - 2 x 16
+     - 24 um
      - 0.45 um
    * - Fixed drain capacitor
      - cap_cmim, bottom plate on vss
@@ -67,11 +68,88 @@ more than one strap pitch. Three Metal3 buses collect the straps: vss at the
 outer edge, mid between switch and cascode, and drain on the bank's side,
 where a via stack lifts the drain to a TopMetal1 bar that meets the bank's
 drain spine. Both gate bars of the switch run to a Metal2 spine at the outer
-edge (gate_p), and the cascode's top gate bar leaves at the top (bias_p).
-The straps that tap the cascode's sources also tap its guard ring, which
-ties the isolated p-well to mid. The kit's ring generator left the top band
+edge (gate_p). The two cascode devices stand one above the other with their
+guard rings abutting: the upper device's top gate bar leaves at the top
+(bias_p), and the facing gate bars between the devices are joined on Metal2
+and rise on a Metal3 spine to the same strap. The straps that tap the
+cascodes' sources also tap their guard rings, which ties the isolated
+p-well to mid. The kit's ring generator left the top band
 of thick oxide 5 nm short of its 0.86 um minimum after rounding, so the
 script draws that tap and its well 10 nm deeper.
+
+2.1 Cascode grouping
+~~~~~~~~~~~~~~~~~~~~
+
+The kit's sg13_hv model gives each instance a gate resistance: a fixed part
+(rgo, 35 ohm) and the poly's part, which falls with the finger count and
+rises with the finger width. Sign-off simulates each drawn device as one
+instance (section 4), so the drawing sets the resistance. Behind it the
+drains' swing pulls the cascode's gate off the level that the 3 pF hold in
+pa_bias sets. The following table gives the gate resistance at 2.44 GHz of
+768 um of cascode grouped in several ways (AC run of the devices alone at
+typical, 85 C, gate at 1.46 V, design run) and cal's output at typical,
+1.08 V, 85 C with the code held at 0 (``python3
+sweep/design_runs/held_codes.py typ_hot_low --codes 0 --cells DIR``, on the
+extracted netlist of one 16-finger cascode with its cascode instances
+rewritten by hand, design runs). The two rows with the gate held replace
+the clamp in pa_bias by an ideal source through 10 ohm, so they only price
+the gate's level against its hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode, a half
+     - Gate resistance (ohm)
+     - Pout (dBm)
+     - PAE (%)
+     - Supply (mW)
+   * - One device, 16 fingers of 48 um
+     - 45.6
+     - 8.79
+     - 22.6
+     - 33.2
+   * - The same, gate held at 1.55 V
+     - 45.6
+     - 8.86
+     - 21.5
+     - 35.4
+   * - The same, gate held at 1.65 V
+     - 45.6
+     - 9.14
+     - 21.5
+     - 37.8
+   * - Two devices, 8 fingers of 48 um each
+     - 28.1
+     - 9.55
+     - 25.6
+     - 34.9
+   * - Four devices, 4 fingers of 48 um each
+     - 19.4
+     - 9.82
+     - 26.7
+     - 35.7
+   * - Two devices, 16 fingers of 24 um each (drawn)
+     - 20.2
+     - 9.89
+     - 26.9
+     - 36.0
+   * - Three devices, 16 fingers of 16 um each
+     - 12.9
+     - 10.06
+     - 27.6
+     - 36.5
+   * - Sixteen devices of one 48 um finger
+     - 12.8
+     - 9.96
+     - 27.3
+     - 36.1
+
+The hold, not the level, sets the output there: a gate held 0.19 V higher
+by an ideal source gains 0.35 dB, while halving the gate resistance gains
+about 1.1 dB and 4 points of PAE. Two stacked devices of 16 fingers of
+24 um keep the column's width, add 2.1 um of height and one gate joint, and
+give 20.2 ohm. Three devices would add 0.17 dB for a second joint and
+another 2.1 um.
 
 3. Bank
 -------
@@ -135,13 +213,14 @@ the outcome.
    * - DRC, kit's KLayout deck
      - no error
    * - LVS
-     - 58 devices and 16 ports match
+     - 60 devices and 16 ports match
    * - Planted faults
-     - clamp_sense caught by core_stress (1.455), well_tie caught by LVS
+     - clamp_sense caught by core_stress (1.301), well_tie caught by LVS
    * - Extraction
-     - capacitance only, 1.29 pF of wiring capacitance in all
+     - capacitance only, 1.32 pF of wiring capacitance in all
    * - core_stress, fast, code 8, power-up and stop events
-     - 0.984 (a switch, its drain at 1.57 V against 1.6 V)
+     - 0.884 (a bank bit's gate driver, 1.41 V from gate to drain against
+       1.6 V); the switches' drains peak at 1.35 V
 
 The core bench (``benches/core.sp``) runs the extracted core with the
 driver, the output network, the bias cell and the calibration path's
@@ -153,13 +232,20 @@ Magic writes one MOS instance a finger. The kit's MOS models take the
 finger count of a multi-finger device from ng, and at tt a 384 um lv nmos
 shows 0.62 pF of gate capacitance as one instance with ng=16 and 0.77 pF as
 sixteen instances of one finger (operating point at 1.2 V, 1 MHz, design
-run). The cal run at slow gave +9.97 dBm and 27.3 % PAE on the instance a
-finger netlist and +9.13 dBm and 23.6 % on the same netlist with its
-fingers merged. ``make layout`` therefore merges the fingers of each drawn
-device into one instance with ng and its summed diffusion areas, and the
-parallel wiring capacitors into one (``python3 -m lastune.fingers``), and
-both configurations simulate that netlist through their ``extracted`` key.
-It holds all of Magic's capacitance, and cal runs about half as long on it.
+run). On the core as first drawn, with each cascode one device of 16
+fingers of 48 um, the cal run at slow gave +9.97 dBm and 27.3 % PAE on the
+instance a finger netlist and +9.13 dBm and 23.6 % on the same netlist with
+its fingers merged. ``make layout`` therefore merges the fingers of each
+drawn device into one instance with ng and its summed diffusion areas, and
+the parallel wiring capacitors into one (``python3 -m lastune.fingers``),
+and both configurations simulate that netlist through their ``extracted``
+key. It holds all of Magic's capacitance, and cal runs about half as long
+on it. Magic's flat netlist does not say which drawn device a finger
+belongs to, so parallel fingers past 16, the most that any drawn device
+holds, are dealt into instances of 16: each cascode stays two instances, as
+drawn. The merge fails if a generated device in build/gds has more than 16
+fingers or a set of parallel fingers is no whole number of 16-finger
+devices.
 
 5. Extracted figures
 --------------------
@@ -167,40 +253,9 @@ It holds all of Magic's capacitance, and cal runs about half as long on it.
 The rows that the specification sets on the extracted core are given in
 the README's table, from cal on the merged extracted netlist. Every other
 bench of signoff/lastune.toml that includes the core simulates the same
-netlist. The cal run at slow gives +9.13 dBm and 23.6 % PAE, so pout_slow
-is met by 0.13 dB and pae_slow stays 1.4 points short (signoff/pending).
-
-Three levers were priced on the extracted core at slow with the code held
-at 0, where the search settles, each changed alone against the base
-(``python3 sweep/design_runs/held_codes.py slow --codes 0 --cells DIR`` on
-a folder holding the merged netlist of each variant, design runs). The
-following table gives them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Lever
-     - Pout (dBm)
-     - PAE (%)
-     - Supply (mW)
-   * - None
-     - 9.13
-     - 23.58
-     - 34.45
-   * - Metal2 straps on a 2.4 um pitch (drain to mid 68 fF instead of 90 fF)
-     - 9.14
-     - 23.64
-     - 34.48
-   * - Driver final stage 85 um instead of 100 um
-     - 9.01
-     - 23.58
-     - 33.51
-   * - Balun primary 5.5 nH instead of 6.5 nH
-     - 9.25
-     - 23.88
-     - 35.00
-
-None closes the 1.4 points. The switches and cascodes dissipate 17.2 mW
-of the amplifier's 29.1 mW at slow, because the drain still stands at
-1.36 V when its switch turns on, so the row stays open with its best
-figure.
+netlist. The cal run at slow gives +10.13 dBm and 27.9 % PAE on code 0, so
+pout_slow is met by 1.13 dB and pae_slow by 2.9 points. Of the amplifier's
+31.4 mW there, 10.3 mW reaches the load, 16.4 mW is lost in the switches
+and cascodes, 2.0 mW in the chokes and 2.7 mW in the network, since no code
+switches at zero voltage. At typical, 1.08 V, 85 C (row function_hot_low)
+cal gives +9.85 dBm and 26.8 % PAE on code 1 after 6 steps.

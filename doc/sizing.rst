@@ -864,8 +864,9 @@ PAE at slow stays under the specification's 25 % on the schematic.
 The wider stack's on-resistance was measured by an operating point of one
 switch and its cascode (script ``sweep/design_runs/stack_ron.py``), with
 the switch gate at vdd, the cascode gate at the level that cal prints
-(1.61 V, 1.66 V, 1.87 V and 1.50 V) and 0.1 V on the drain. The stack
-measures 5.43 ohm at tt, 7.25 ohm at slow, 4.74 ohm at slow_cold and
-4.48 ohm at fast, so it misses the 7 ohm target at slow by 0.25 ohm
-(signoff/pending, stack_ron).
+(1.60 V, 1.66 V, 1.86 V and 1.50 V) and 0.1 V on the drain. With the
+cascode as the two 16-finger devices that are drawn (doc/layout.rst,
+section 2.1) the stack measures 5.33 ohm at tt, 7.005 ohm at slow,
+4.53 ohm at slow_cold and 4.43 ohm at fast, so it misses the 7 ohm target
+at slow by 0.005 ohm (signoff/pending, stack_ron).
 

@@ -4,8 +4,14 @@
 # Magic writes one MOS instance a finger and one capacitor a net pair and
 # layer pair. Fingers on the same four nets with the same model and length
 # become one instance with ng fingers, and capacitors on the same two nets
-# one capacitor, so the simulator evaluates each drawn device once.
+# one capacitor, so the simulator evaluates each drawn device once. The
+# kit's models put a gate resistance on each instance, so the grouping
+# matters: no device in layout/ has more than MOST_FINGERS fingers, and a
+# larger set of parallel fingers (the cascode, two 16-finger devices) is
+# dealt into instances of MOST_FINGERS, as drawn.
 
+import glob
+import os
 import re
 import sys
 
@@ -14,6 +20,8 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n"
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.I)
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+MOST_FINGERS = 16
+DRAWN_FINGERS = re.compile(r"^string parameters .*?\bnf (\d+)", re.M)
 
 
 class NetlistError(Exception):
@@ -100,22 +108,44 @@ def merge(text):
         out.append(line)
 
     for device in devices.values():
+        count = 1
+        if device["ng"] > MOST_FINGERS:
+            if device["ng"] % MOST_FINGERS:
+                raise NetlistError(f"{device['name']}: {device['ng']} parallel fingers are no whole number "
+                                   f"of {MOST_FINGERS}-finger devices")
+            count = device["ng"] // MOST_FINGERS
         fields = dict(device["values"])
         for field, total in device["sums"].items():
-            fields[field] = f"{total:.6g}"
-        fields["ng"] = str(device["ng"])
+            fields[field] = f"{total / count:.6g}"
+        fields["ng"] = str(device["ng"] // count)
         text = " ".join(f"{field}={fields[field]}" for field in fields)
-        out[device["index"]] = " ".join([device["name"], device["drain"], device["gate"], device["source"],
-                                         device["body"], device["model"], text])
+        names = [device["name"]] + [f"{device['name']}_{index}" for index in range(1, count)]
+        out[device["index"]] = "\n".join(" ".join([name, device["drain"], device["gate"], device["source"],
+                                                   device["body"], device["model"], text]) for name in names)
     return "\n".join(item if isinstance(item, str) else f"{item[0]} {item[2]} {item[3]} {item[1]:.6g}"
                      for item in out) + "\n"
 
 
+def check_drawn(folder):
+    """Fails unless the folder holds drawn MOS cells, none with more than MOST_FINGERS fingers."""
+    cells = sorted(glob.glob(os.path.join(folder, "sg13_*_[np]mos_*.mag")))
+    if not cells:
+        raise NetlistError(f"{folder} holds no drawn MOS cell")
+    for path in cells:
+        with open(path) as cell:
+            match = DRAWN_FINGERS.search(cell.read())
+        if not match:
+            raise NetlistError(f"{path} gives no finger count")
+        if int(match.group(1)) > MOST_FINGERS:
+            raise NetlistError(f"{path} draws {match.group(1)} fingers, more than {MOST_FINGERS}")
+
+
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python3 -m lastune.fingers EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    if len(arguments) != 3:
+        print("usage: python3 -m lastune.fingers EXTRACTED.spice MERGED.spice DRAWN_FOLDER", file=sys.stderr)
         return 1
     try:
+        check_drawn(arguments[2])
         with open(arguments[0]) as source:
             merged = merge(source.read())
     except (OSError, NetlistError) as error:

@@ -55,7 +55,9 @@ set stripe_width  0.26
 set stripe_low    0.66
 set strap_height  1.0
 set strap_pitch   1.6
-set ring_top      51.4
+set ring_top      27.4
+# bounding-box pitch of the stacked cascode devices, guard rings abutting
+set cascode_pitch 26.1
 
 # Lower edges of a device's straps, from the bottom
 proc strap_rows {origin width} {
@@ -105,7 +107,7 @@ proc ring_taps {origin width ring_x} {
 }
 
 proc draw_half {} {
-    global finger ring_top
+    global finger ring_top cascode_pitch
     load pa_half
     select top cell
     erase *
@@ -113,22 +115,29 @@ proc draw_half {} {
     # switch, 16 fingers of 24 um
     set switch [place_device sg13_lv_nmos xmsw 4.0 3.04 w 24 l 0.13 nf 16 \
         viasrc 0 viadrn 0 viagate 100 conn_gates 1 guard 1]
-    # cascode, 16 fingers of 48 um, in an isolated p-well
-    set cascode [place_device sg13_hv_nmos xmcas 18.5 3.04 w 48 l 0.45 nf 16 \
+    # cascode, two devices of 16 fingers of 24 um stacked in one isolated
+    # p-well, each with its own gate bars: the kit's model puts its gate
+    # resistance on each instance, 20 ohm for the pair against 46 ohm for
+    # one 16-finger device of 48 um (doc/layout.rst)
+    set cascode_low [place_device sg13_hv_nmos xmcas1 18.5 3.04 w 24 l 0.45 nf 16 \
+        viasrc 0 viadrn 0 viagate 100 conn_gates 1 guard 1]
+    set cascode_high [place_device sg13_hv_nmos xmcas2 18.5 [expr {3.04 + $cascode_pitch}] w 24 l 0.45 nf 16 \
         viasrc 0 viadrn 0 viagate 100 conn_gates 1 guard 1]
     lassign $switch sx sy
-    lassign $cascode cx cy
+    lassign $cascode_low cx cy
+    set cy_high [lindex $cascode_high 1]
 
     set vss_bus   [list 1.0 3.0]
     set mid_bus   [list 14.6 16.6]
     set drain_bus [list [expr {$cx + 15.2}] [expr {$cx + 17.2}]]
-    set top_y     [expr {$cy + 54.0}]
+    set top_y     [expr {$cy_high + 30.0}]
     paint_box m3 [lindex $vss_bus 0] 0 [lindex $vss_bus 1] $top_y
     paint_box m3 [lindex $mid_bus 0] 0 [lindex $mid_bus 1] $top_y
     paint_box m3 [lindex $drain_bus 0] 0 [lindex $drain_bus 1] $top_y
 
     straps $switch $finger(lv) 16 24 $vss_bus $mid_bus
-    straps $cascode $finger(hv) 16 48 $mid_bus $drain_bus
+    straps $cascode_low $finger(hv) 16 24 $mid_bus $drain_bus
+    straps $cascode_high $finger(hv) 16 24 $mid_bus $drain_bus
 
     # switch gate, both gate bars to one Metal2 spine on the left
     set gate_low  [expr {$sy + 0.225}]
@@ -137,13 +146,21 @@ proc draw_half {} {
     paint_box m2 -1.5 [expr {$gate_high - 0.29}] [expr {$sx + 8.67}] $gate_high
     paint_box m2 -1.5 $gate_low -0.5 $gate_high
 
-    # cascode gate, top bar up to the edge
-    set bias_y [expr {$cy + 48.665}]
+    # cascode gate: the upper device's top bar up to the edge, and the
+    # facing bars between the devices up a Metal3 spine to the same strap
+    set bias_y [expr {$cy_high + 24.665}]
     paint_box m2 [expr {$cx + 6.0}] $bias_y [expr {$cx + 8.0}] $top_y
+    set joint_low  [expr {$cy + 24.665}]
+    set joint_high [expr {$cy_high + 0.515}]
+    paint_box m2 [expr {$cx + 6.0}] $joint_low [expr {$cx + 8.0}] $joint_high
+    paint_box m3 [expr {$cx + 6.0}] $joint_low [expr {$cx + 8.0}] $top_y
+    via_stack 2 3 [expr {$cx + 6.0}] $joint_low [expr {$cx + 8.0}] $joint_high
+    via_stack 2 3 [expr {$cx + 6.0}] [expr {$top_y - 2.0}] [expr {$cx + 8.0}] $top_y
 
     # body ties: each source strap also taps its device's guard ring
     ring_taps $switch 24 [expr {$sx - 0.08}]
-    ring_taps $cascode 48 [expr {$cx - 0.08}]
+    ring_taps $cascode_low 24 [expr {$cx - 0.08}]
+    ring_taps $cascode_high 24 [expr {$cx - 0.08}]
 
     # drain up to TopMetal1
     via_stack 3 5 [lindex $drain_bus 0] 0 [lindex $drain_bus 1] $top_y
@@ -156,11 +173,11 @@ proc draw_half {} {
     paint_box m5 1.0 33.0 4.5 38.0
     via_stack 3 5 1.0 33.0 3.0 38.0
 
-    box values [expr {$cx - 2.1}] [expr {$cy - 2.1}] [expr {$cx + 16.5}] [expr {$cy + $ring_top}]
+    set top [expr {$cy_high + $ring_top}]
+    box values [expr {$cx - 2.1}] [expr {$cy - 2.1}] [expr {$cx + 16.5}] $top
     sg13g2::hvdeep_nwell_draw
     # The ring's top tap comes out 5 nm short of the thick oxide's minimum
     # width after rounding, so the tap and its well are drawn 10 nm deeper.
-    set top [expr {$cy + $ring_top}]
     paint_box nwell [expr {$cx - 1.6}] [expr {$top - 0.76}] [expr {$cx + 16.0}] [expr {$top - 0.74}]
     paint_box hvnsd [expr {$cx - 1.6}] [expr {$top - 0.135}] [expr {$cx + 16.0}] [expr {$top - 0.125}]
 
@@ -205,7 +222,7 @@ proc pin_pair {name layer x1 y1 x2 y2} {
 }
 
 proc draw_core {} {
-    global n_base
+    global n_base cascode_pitch
     lassign [cell_bounds pa_half] hx1 hy1 hx2 hy2
     draw_pa_bank
     lassign [cell_bounds pa_bank] bx1 by1 bx2 by2
@@ -243,8 +260,10 @@ proc draw_core {} {
     pin_pair gate  m2     -1.5  [expr {$rise + 10.0}]  -0.5  [expr {$rise + 11.0}]
     pin_pair mid   m3     14.6  [expr {$rise + 10.0}]  16.6  [expr {$rise + 11.0}]
     pin_pair drain metal6 34.0  [expr {$rise + 10.0}]  37.0  [expr {$rise + 12.0}]
-    pin_pair bias  m2     25.0  [expr {$rise + 56.0}]  27.0  [expr {$rise + 57.0}]
-    pin_pair dnw   m1     30.0  [expr {$rise + 54.85}] 31.0  [expr {$rise + 55.01}]
+    # the cascode stack stands taller than its 24 um fingers by the pitch
+    set stack [expr {$rise + $cascode_pitch - 24.0}]
+    pin_pair bias  m2     25.0  [expr {$stack + 56.0}]  27.0  [expr {$stack + 57.0}]
+    pin_pair dnw   m1     30.0  [expr {$stack + 54.85}] 31.0  [expr {$stack + 55.01}]
     paint_pin vss m4 5.0 $low 7.0 [expr {$low + 2.0}]
 
     # ports of the bank, over its own pins at its lower edge

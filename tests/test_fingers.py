@@ -87,7 +87,60 @@ def test_garbled_netlists_fail(text, message):
         fingers.merge(text)
 
 
+def finger_lines(count):
+    return "".join(f"X{index} d g s s sg13_hv_nmos ad=2p as=3p pd=4u ps=5u w=24u l=0.45u\n" for index in range(count))
+
+
+def test_fingers_past_a_drawn_device_are_dealt_into_drawn_devices():
+    merged = devices(fingers.merge(HEADER + finger_lines(32) + ".ends core\n"))
+    assert [words[0] for words in merged] == ["X0", "X0_1"]
+    for words in merged:
+        values = fields(words)
+        assert words[1:6] == ["d", "g", "s", "s", "sg13_hv_nmos"]
+        assert values["ng"] == "16"
+        assert float(values["w"]) == pytest.approx(384e-6)
+        assert float(values["ad"]) == pytest.approx(32e-12)
+        assert float(values["ps"]) == pytest.approx(80e-6)
+
+
+def test_a_drawn_device_keeps_its_fingers_together():
+    merged = devices(fingers.merge(HEADER + finger_lines(16) + ".ends core\n"))
+    assert len(merged) == 1
+    assert fields(merged[0])["ng"] == "16"
+
+
+def test_fingers_that_fill_no_whole_device_fail():
+    with pytest.raises(fingers.NetlistError, match="no whole number"):
+        fingers.merge(HEADER + finger_lines(24) + ".ends core\n")
+
+
+def drawn_folder(path, counts):
+    for index, count in enumerate(counts):
+        (path / f"sg13_hv_nmos_CELL{index}.mag").write_text(
+            f"magic\nstring parameters w 24 l 0.45 m 1 nf {count} guard 1\n")
+    return str(path)
+
+
+def test_drawn_devices_within_the_finger_bound_pass(tmp_path):
+    fingers.check_drawn(drawn_folder(tmp_path, [1, 8, 16]))
+
+
+@pytest.mark.parametrize("counts, message", [([16, 32], "more than 16"), ([], "no drawn MOS cell")])
+def test_drawn_devices_past_the_bound_or_missing_fail(tmp_path, counts, message):
+    with pytest.raises(fingers.NetlistError, match=message):
+        fingers.check_drawn(drawn_folder(tmp_path, counts))
+
+
 def test_command_fails_on_missing_file(tmp_path, capsys):
-    assert fingers.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
+    drawn = drawn_folder(tmp_path, [16])
+    assert fingers.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice"), drawn]) == 1
     assert "fingers failed" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_command_fails_without_drawn_cells(tmp_path, capsys):
+    source = tmp_path / "core.spice"
+    source.write_text(HEADER + finger_lines(2) + ".ends core\n")
+    assert fingers.main([str(source), str(tmp_path / "out.spice"), str(tmp_path)]) == 1
+    assert "no drawn MOS cell" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()

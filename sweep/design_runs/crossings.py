@@ -21,7 +21,7 @@ from lastune import measure
 from bench_by_hand import run_bench
 from kit import CORNERS
 
-CROSSINGS = ["fast_hot_low", "slow_bcs", "fast_wcs"]
+CROSSINGS = ["typ_hot_low", "fast_hot_low", "slow_bcs", "fast_wcs"]
 NEIGHBOURS = ["slow", "fast"]
 
 # longest first, so that the pool ends together
@@ -30,7 +30,7 @@ BENCHES = ["cal", "startup", "stab", "calpath", "trim", "stack", "bank", "tank",
 PHASES = [0, 90, 180, 270]
 
 OUTPUT = os.path.join("doc", "crossings.csv")
-HEADER = "# written by sweep/design_runs/crossings.py, schematic design runs outside CI"
+HEADER = "# written by sweep/design_runs/crossings.py, design runs outside CI on the cell folder that doc/crossings.rst names"
 
 
 # ---------------------------------------------------------------------------

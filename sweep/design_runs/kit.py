@@ -17,6 +17,7 @@ CORNERS = {
     "fast_hot_low": ("ff", 1.08, 85, "typ", "typ", 1.0),
     "slow_bcs":     ("ss", 1.08, 85, "bcs", "bcs", 0.97),
     "fast_wcs":     ("ff", 1.32, -20, "wcs", "wcs", 1.03),
+    "typ_hot_low":  ("tt", 1.08, 85, "typ", "typ", 1.0),
 }
 
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(

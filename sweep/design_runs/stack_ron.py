@@ -29,7 +29,7 @@ def main():
     # devices as in the cell
     cell = open(os.path.join("cells", "pa_core.spice")).read()
     switch = re.search(r"^XMSW .*?(sg13_lv_nmos.*?)\s*;", cell, re.M).group(1)
-    cascode = re.search(r"^XMCAS .*?(sg13_hv_nmos.*?)\s*;", cell, re.M).group(1)
+    cascode = re.search(r"^XMCA1 .*?(sg13_hv_nmos.*?)\s*;", cell, re.M).group(1)
 
     vdd = CORNERS[options.corner][1]
     folder = os.path.join(RUNS, options.corner)
@@ -43,7 +43,8 @@ vgate  gate  0 {vdd}
 vbias  bias  0 {options.gate}
 vdrain drain 0 {options.drain}
 XMSW   mid   gate vss vss {switch}
-XMCAS  drain bias mid mid {cascode}
+XMCA1  drain bias mid mid {cascode}
+XMCA2  drain bias mid mid {cascode}
 vvss   vss   0 0
 .control
 op

@@ -22,27 +22,28 @@ The following table gives the specification's rows as measured by `signoff run s
 
 | Row | Limit | Bench | tt | slow | slow_cold | fast | State |
 |---|---|---|---|---|---|---|---|
-| function_tt | >= +9 dBm | cal | +11.15 dBm | | | | met |
-| function | >= +9 dBm | cal | +11.15 dBm | +9.13 dBm | +10.56 dBm | +12.32 dBm | met |
-| pout_slow | >= +9 dBm, extracted core | cal | | +9.13 dBm | | | met |
-| pae_slow | >= 25 %, extracted core | cal | | 23.6 % | | | open, three levers priced |
-| supply_power_tt | <= 55 mW | cal | 47.3 mW | | | | met |
+| function_tt | >= +9 dBm | cal | +12.04 dBm | | | | met |
+| function | >= +9 dBm | cal | +12.04 dBm | +10.13 dBm | +11.35 dBm | +13.16 dBm | met |
+| function_hot_low | >= +9 dBm at tt, 1.08 V, 85 C | cal | +9.85 dBm | | | | met |
+| pout_slow | >= +9 dBm, extracted core | cal | | +10.13 dBm | | | met |
+| pae_slow | >= 25 %, extracted core | cal | | 27.9 % | | | met |
+| supply_power_tt | <= 55 mW | cal | 50.2 mW | | | | met |
 | search_steps | <= 6 | cal | 5 | | | | met |
-| h2 (stretch) | <= -35 dBc | cal | -37.4 dBc | -42.7 dBc | -39.7 dBc | -36.3 dBc | met, gates nothing |
-| pae_tt (stretch) | >= 40 % | cal | 27.4 % | | | | unmet, gates nothing |
-| stability | <= 0.1, worst of four load phases | stab | | | 1.3e-6 (worst corner) | | met |
-| startup | <= 200 ns | startup | | 160 ns (worst corner) | | | met |
-| stress | <= 1.0 | stress | | | | 0.985 | met |
+| h2 (stretch) | <= -35 dBc | cal | -36.4 dBc | -45.4 dBc | -40.5 dBc | -33.2 dBc | unmet at fast, gates nothing |
+| pae_tt (stretch) | >= 40 % | cal | 31.7 % | | | | unmet, gates nothing |
+| stability | <= 0.1, worst of four load phases | stab | 1.4e-6 (worst corner) | | | | met |
+| startup | <= 200 ns | startup | | | 150 ns (worst corner) | | met |
+| stress | <= 1.0 | stress | | | | 0.954 | met |
 | comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.29 mV | | | | met |
-| core_stress (pa_core) | <= 1.0, extracted core at code 8 | core | | | | 0.984 | met |
+| core_stress (pa_core) | <= 1.0, extracted core at code 8 | core | | | | 0.884 | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
 | logic_bench, logic_reset | 0 | hill_rtl | | | | | open, bench not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, >= 0 ns | hill_flow | | | | | open, flow not built |
 
-`signoff run signoff/pa_core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck finds no error, LVS matches, and both planted faults are caught. At tt the amplifier draws 47.3 mW in all (39.6 mW amplifier, 7.6 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 20.9 mW is lost in the switches and core, 2.3 mW in the chokes and 3.3 mW in the network. The search settles on code 0 after 5 steps at every corner, with 34.5 mW in all at slow. Each cascode gate is fed from the drains' doubler alone once started: cal prints 39.3 uA into the gate from that path at tt, 16.3 uA at slow, 18.8 uA at slow_cold and 66.0 uA at fast, and 0.02 uA or less from the start-up pump, with the gate at 1.61 V, 1.65 V, 1.87 V and 1.50 V. The output at slow meets its row by 0.13 dB on the extracted core, and the PAE there is 1.4 points short of its row. The switches and cascodes dissipate 17.2 mW of the 29.1 mW amplifier supply at slow, since no code switches at zero voltage. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data.
+`signoff run signoff/pa_core.toml` ends SIGNOFF PASS: the kit's KLayout DRC deck finds no error, LVS matches, and both planted faults are caught. At tt the amplifier draws 50.2 mW in all (42.5 mW amplifier, 7.5 mW driver, 0.2 mW calibration path), takes -11.7 dBm at rf_in and settles on code 0 after 5 steps. Of the amplifier's supply, 16.0 mW reaches the load, 19.6 mW is lost in the switches and core, 2.7 mW in the chokes and 4.2 mW in the network. The search settles on code 0 after 5 steps at slow and slow_cold too, and on code 2 after 6 steps at fast, with 36.7 mW in all at slow. At tt with 1.08 V and 85 C (row function_hot_low) it settles on code 1 after 6 steps, at +9.85 dBm and 26.8 % PAE. Each cascode gate is fed from the drains' doubler alone once started: cal prints 44.6 uA into the gate from that path at tt, 20.4 uA at slow, 23.2 uA at slow_cold and 72.3 uA at fast, and 0.01 uA or less from the start-up pump, with the gate at 1.60 V, 1.66 V, 1.86 V and 1.50 V. Each cascode is drawn as two devices of 16 fingers of 24 um, since the kit's model puts a gate resistance on each instance and one 16-finger device of 48 um let the drains pull its gate off the bias (doc/layout.rst, section 2.1). The output at slow meets its row by 1.13 dB and the PAE by 2.9 points on the extracted core. The switches and cascodes dissipate 16.4 mW of the 31.4 mW amplifier supply at slow, since no code switches at zero voltage. The transformer's coupling factor (0.75) and inter-winding capacitance (40 fF at each hot end) are assumed values, not kit data.
 
-The code sweep in doc/ (`make sweep`, schematic core before the layout, doc/sizing.rst section 5) holds each code for 300 ns at every corner. Pout, PAE and det all fall monotonically from code 0 to code 15 at every corner, so the detector's maximum is the PAE optimum, code 0, everywhere. No code switches at zero voltage: the drain sits at 1.30 V to 1.90 V at switch turn-on. Removing the fixed drain capacitor would move the PAE optimum toward code 3 but lower it by up to 0.33 points, because the bank's on bits are lossier than a fixed MIM capacitor, so the fixed part stays. The crossing corners (doc/crossings.rst) and the mismatch runs (doc/mismatch.rst) are schematic design runs. At ff, 1.08 V, 85 C the output falls to +8.21 dBm, which is listed on `signoff/pending`.
+The code sweep in doc/ (`make sweep`, schematic core before the layout, doc/sizing.rst section 5) holds each code for 300 ns at every corner. Pout, PAE and det all fall monotonically from code 0 to code 15 at every corner, so the detector's maximum is the PAE optimum, code 0, everywhere. No code switches at zero voltage: the drain sits at 1.30 V to 1.90 V at switch turn-on. Removing the fixed drain capacitor would move the PAE optimum toward code 3 but lower it by up to 0.33 points, because the bank's on bits are lossier than a fixed MIM capacitor, so the fixed part stays. The sweep has not been rerun on the drawn core, where cal settles on code 2 at fast and on code 1 at tt, 1.08 V, 85 C. The crossing corners (doc/crossings.rst) are design runs with the core extracted, and the mismatch runs (doc/mismatch.rst) are schematic design runs. At ff, 1.08 V, 85 C the output falls to +8.94 dBm, which is listed on `signoff/pending`.
 
 ## Blocks
 
@@ -51,7 +52,7 @@ The amplifier is built from the following blocks, one hand-written SPICE subcirc
 | Block | Subcircuit | Content |
 |---|---|---|
 | Driver | pa_driver | Tapered sg13_lv inverter chains from one 50 ohm input, a pass gate in the complement path, a gated second stage, a final stage (100 um pmos, nmos at half of it) on a switched rail that holds each gate above vdd/2 for 51 % to 54 % of the period, RF sense (rf_on) and a common turn-off through matched resistors in about 10 ns |
-| Core (drawn) | pa_core | 384 um sg13_lv switches (16 fingers) under 768 um sg13_hv cascodes (16 fingers) in isolated p-wells, 0.1 pF fixed drain capacitance, 4-bit differential bank of 44 fF cap_cmim units in common centroid with sg13_hv series and shunt switches; drawn in Magic (doc/layout.rst) |
+| Core (drawn) | pa_core | 384 um sg13_lv switches (16 fingers) under 768 um sg13_hv cascodes (two devices of 16 fingers of 24 um each) in isolated p-wells, 0.1 pF fixed drain capacitance, 4-bit differential bank of 44 fF cap_cmim units in common centroid with sg13_hv series and shunt switches; drawn in Magic (doc/layout.rst) |
 | Bias | pa_bias | Cascode gates fed through 20 kohm from a cross-coupled hv doubler on the drains (lift) and held by a shunt clamp (two lv pmos sensing into a 200 um hv shunt), a start-up pump on the switch drive behind an lv pmos switch that opens once lift is up, the cascode wells' junctions (isolbox) with their deep n-well on 20 kohm |
 | Output network | pa_choke, pa_balun | 6 nH chokes of Q 15 at f0 on their own DC resistance (table below), transformer balun (6.5 nH primary across the drains, turns ratio 1.15, coupling 0.75, 40 fF inter-winding at each hot end, 1.5 pF series capacitor to the port), balun windings of Q 15 as a series resistance, every inductance scaled by lspread |
 | Detector | pa_detector | 0.6 pF cap_cmim from rf_out into a 120 um sg13_hv source follower biased by a replica, 2 pF hold and two RC sections |
