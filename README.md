@@ -89,26 +89,26 @@ The project needs the machine's ngspice 45 with its d_cosim Icarus shim, Icarus 
 
 ### Run time
 
-CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` (8 cores, empty HOME, CI=true, nothing else running) of the commit that drew the core took 26.9 minutes and 110.7 CPU minutes (user 6611 s, system 32 s), and a second one of the next commit, which changed documents and the bank script's structure with an identical extracted netlist, took 31.9 minutes and 130.4 CPU minutes with equal figures. The first run had `make test` passing 93 tests, signoff/lastune.toml ending SIGNOFF OPEN on its pending items and signoff/pa_core.toml ending SIGNOFF PASS. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread. Owed lines are estimates.
+CI may run on a 2-core machine and must finish there within 120 minutes, so the sign-off's CPU time is held under 200 minutes and its wall time on 8 cores under 45 minutes. A clean-clone `bash .ci/run` (8 cores, empty HOME, CI=true, nothing else running) of the commit that drew each cascode as two devices took 36.0 minutes and 149.5 CPU minutes (user 8926 s, system 42 s), with `make test` passing 100 tests, signoff/lastune.toml ending SIGNOFF OPEN on its pending items and signoff/pa_core.toml ending SIGNOFF PASS. On 2 cores the built benches and the owed estimates below come to about 93 minutes of simulation, inside CI's 120 minutes with little to spare. The following table gives the CPU time of every bench, built or owed. Built lines are the times of the run folders in that CI run, each run on one thread with all eight cores busy. Owed lines are estimates.
 
 | Bench | Runs | CPU minutes | Basis |
 |---|---|---|---|
-| cal, extracted core | tt, slow, slow_cold, fast | 9.2, 6.9, 6.9, 11.1 | measured, search done at 592 ns |
-| stress | search and stop events at fast, side by side | 15.5 (11.7 and 3.9) | measured |
-| stab | four load phases at four corners | 27.4 | measured |
-| startup | four corners | 14.1 | measured |
-| offset | 30 mismatch samples at tt | 14.8 | measured |
+| cal, extracted core | tt, slow, slow_cold, fast, and tt at 1.08 V, 85 C | 10.9, 8.0, 8.0, 13.0, 8.2 | measured, search done at 572 ns to 592 ns |
+| stress | search and stop events at fast, side by side | 14.1 | measured |
+| stab | four load phases at four corners | 37.7 | measured |
+| startup | four corners | 18.6 | measured |
+| offset | 30 mismatch samples at tt | 19.4 | measured |
 | pa_core DRC, LVS and extraction, and make layout | one | 1 | measured, under a minute |
-| core_stress, extracted core at fast, code 8 | one | 3.9 | measured |
-| Planted faults of pa_core | clamp_sense (core bench), well_tie (GDS and LVS) | 4.4 | measured |
-| Built, sum | | 115.2 | |
+| core_stress, extracted core at fast, code 8 | one | 5.1 | measured |
+| Planted faults of pa_core | clamp_sense (core bench), well_tie (GDS and LVS) | 5.5 | measured |
+| Built, sum | | 149.6 | |
 | model block runs | four corners, with the trim's range at codes 0, 32 and 63 | 16 | owed, estimate |
 | agree | tt, extracted core | 5 | owed, estimate |
 | trim residual | 30 mismatch samples at tt | 0 | run by hand outside CI (26 CPU minutes, 52 s a sample), since the model takes the trim's unit and range from its block runs |
 | hill_rtl | logic bench and reset test | 0.2 | owed, the present logic bench runs in under a second |
 | hill_flow | one | 5 | owed, estimate |
 | Planted faults still owed | one in a circuit that moves a model figure, one in the logic | 10 | owed, estimate |
-| Total | | 151.4 | |
+| Total | | 185.8 | |
 
 ## Layout of the repository
 
