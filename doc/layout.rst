@@ -86,8 +86,9 @@ rises with the finger width. Sign-off simulates each drawn device as one
 instance (section 4), so the drawing sets the resistance. Behind it the
 drains' swing pulls the cascode's gate off the level that the 3 pF hold in
 pa_bias sets. The following table gives the gate resistance at 2.44 GHz of
-768 um of cascode grouped in several ways (AC run of the devices alone at
-typical, 85 C, gate at 1.46 V, design run) and cal's output at typical,
+768 um of cascode grouped in several ways (``python3
+sweep/design_runs/cascode_rg.py typ_hot_low``, an AC run of the devices
+alone at typical, 1.08 V, 85 C, gate at 1.46 V, design run) and cal's output at typical,
 1.08 V, 85 C with the code held at 0 (``python3
 sweep/design_runs/held_codes.py typ_hot_low --codes 0 --cells DIR``, on the
 extracted netlist of one 16-finger cascode with its cascode instances
