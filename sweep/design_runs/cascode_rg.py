@@ -9,11 +9,10 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from bench_by_hand import simulate
 from kit import CORNERS, SPICEINIT, models
 
 RUNS = os.path.join("build", "design_runs", "cascode_rg")
@@ -47,11 +46,8 @@ def main():
     with open(os.path.join(folder, "deck.sp"), "w") as deck:
         deck.write("\n".join(lines) + "\n")
 
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    figures = dict(re.findall(r"(?m)^\s*([rc]\d+) = (\S+)", run.stdout))
-    if run.returncode or len(figures) != 2 * len(GROUPS):
+    returncode, _, figures = simulate(folder)
+    if returncode or len(figures) != 2 * len(GROUPS):
         sys.exit(f"ngspice failed, see {folder}/run.log")
     print("instances,fingers,finger_um,gate_ohm,gate_pf")
     for index, (count, fingers, width) in enumerate(GROUPS):
