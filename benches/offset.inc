@@ -2,7 +2,7 @@
 * offset.inc   track-and-hold pair and comparator with their drive
 * ---------------------------------------------------------------------------
 
-* level sits near det at full output power
+* level is 0.64 vdd, below det in operation
 .param level = {0.64*vdd}
 .param delta = 0
 .param now_at = 35n

@@ -571,7 +571,8 @@ sign-off run. The following table gives them.
        codes 19 to 33 (design run, sweep/design_runs/trim_samples.py). At
        slow_cold: mean +0.36 mV, sigma 0.20 mV, worst +0.88 mV, codes 17 to
        34. offset bench at tt:
-       untrimmed sigma 3.29 mV. stress at fast: the trim lines are no
+       untrimmed sigma 3.29 mV, det held at 0.64 vdd (0.77 V), below
+       det in operation. stress at fast: the trim lines are no
        longer the worst devices (0.93 on the LSB switch), and the worst of
        the amplifier is 0.953 on the comparator's SR latch.
    * - 42
@@ -693,3 +694,9 @@ findings.
      - Serious
      - Cascode drawn as two 16-finger devices of 24 um (20 ohm).
      - cal there: +9.85 dBm.
+   * - 52
+     - The offset figure gave no det level, and the bench's comment put
+       0.64 vdd at det in operation.
+     - Minor
+     - Level stated beside the figure; det at tt is 0.84 V to 0.89 V.
+     - Schematic code sweep at tt, doc/code_sweep_tt.csv.

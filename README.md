@@ -34,7 +34,7 @@ The following table gives the specification's rows as measured by `signoff run s
 | stability | <= 0.1, worst of four load phases | stab | 1.4e-6 (worst corner) | | | | met |
 | startup | <= 200 ns | startup | | | 150 ns (worst corner) | | met |
 | stress | <= 1.0 | stress | | | | 0.954 | met |
-| comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.29 mV | | | | met |
+| comparator_offset | sigma <= 5 mV, 30 samples | offset | 3.29 mV, det held at 0.64 vdd (0.77 V), below det in operation | | | | met |
 | core_stress (pa_core) | <= 1.0, extracted core at code 8 | core | | | | 0.884 | met |
 | cal_code_error, cal_pout_loss | <= 1 LSB, <= 0.5 dB | model | | | | | open, model not built |
 | model_agreement | <= 0.5 dB | agree | | | | | open, model not built |
