@@ -14,7 +14,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import CORNERS, SPICEINIT, models
+from kit import CORNERS, models, run_folder
 
 LEAVES = ["pa_driver", "pa_core", "pa_bias", "pa_detector", "pa_track_hold", "pa_comparator", "pa_logic_io"]
 LEVELS = ["lastune", "pa_output"]
@@ -24,9 +24,8 @@ RUNS = os.path.join("build", "design_runs", "bench")
 def prepare(folder, bench, model_lines, cells="cells", params=()):
     """Run folder with its own copy of the cells and the deck as signoff gives it."""
     root = os.getcwd()
+    run_folder(folder)
     os.makedirs(os.path.join(folder, "cells"), exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
     for name in LEAVES + LEVELS:
         source = os.path.join(cells, f"{name}.spice")
         if not os.path.exists(source):

@@ -13,7 +13,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from bench_by_hand import simulate
-from kit import CORNERS, SPICEINIT, models
+from kit import CORNERS, models, run_folder
 
 RUNS = os.path.join("build", "design_runs", "cascode_rg")
 F0 = 2.44e9
@@ -28,9 +28,7 @@ def main():
     options = parser.parse_args()
 
     folder = os.path.join(RUNS, options.corner)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
+    run_folder(folder)
     lines = [f"cascode gate impedance, {options.corner}", models(options.corner)]
     for index, (count, fingers, width) in enumerate(GROUPS):
         lines.append(f"vg{index} g{index} 0 dc {options.gate} ac 1")

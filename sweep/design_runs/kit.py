@@ -24,6 +24,13 @@ SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n" + "".join(
     f"osdi {KIT}/osdi/{name}.osdi\n" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc"))
 
 
+def run_folder(folder):
+    """Make a run folder with the .spiceinit that loads the kit's OSDI models."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, ".spiceinit"), "w") as init:
+        init.write(SPICEINIT)
+
+
 def models(corner):
     """Model, temperature and supply lines of a corner."""
     process, vdd, temp, res, cap, lspread = CORNERS[corner]

@@ -19,7 +19,7 @@ sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import signal_path
 from bench_by_hand import prepare, simulate
-from kit import CORNERS, SPICEINIT, models
+from kit import CORNERS, models, run_folder
 from lastune import measure
 from trim_samples import mismatch_models
 
@@ -90,12 +90,10 @@ def tank_run(folder, corner, model_lines, cells):
 
 def path_run(folder, corner, model_lines, cells):
     """h2 and Pout of driver, core and output network at the settled code."""
-    os.makedirs(folder, exist_ok=True)
+    run_folder(folder)
     text = signal_path.deck(corner, PATH_CODE, cells, PATH_NS, signal_path.SAVED)
     if text.count(models(corner)) != 1:
         raise ValueError("the signal path deck no longer holds the corner's model lines once")
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
     with open(os.path.join(folder, "deck.sp"), "w") as deck:
         deck.write(text.replace(models(corner), model_lines))
     checked(folder)

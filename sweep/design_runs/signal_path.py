@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from lastune import measure
-from kit import CORNERS, SPICEINIT, models
+from kit import CORNERS, models, run_folder
 
 F0 = 2.44e9
 PERIODS = 40
@@ -133,9 +133,7 @@ def main():
     options = parser.parse_args()
 
     folder = os.path.join(RUNS, options.tag, f"{options.corner}_code{options.code}")
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
+    run_folder(folder)
     with open(os.path.join(folder, "path.sp"), "w") as out:
         out.write(deck(options.corner, options.code, options.cells, options.ns, SAVED + options.save))
     with open(os.path.join(folder, "path.log"), "w") as log:

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 sys.path.insert(0,os.getcwd())
 sys.path.insert(0,os.path.dirname(os.path.abspath(__file__)))
 from lastune import measure
-from kit import CORNERS, SPICEINIT, models
+from kit import CORNERS, models, run_folder
 F0=2.44e9; PER=1/F0
 RUNS=os.path.join('build','design_runs','stack_probe')
 def header(c):
@@ -78,8 +78,7 @@ wrdata out.dat i(vsen) i(vsup) v(dp) v(gp) v(mp) i(vgp) i(vicp) i(visp) v(dn)
     return s
 def run(p):
     d=os.path.join(RUNS,'r_'+hashlib.md5(json.dumps(p,sort_keys=True).encode()).hexdigest()[:10])
-    os.makedirs(d,exist_ok=True)
-    open(d+'/.spiceinit','w').write(SPICEINIT)
+    run_folder(d)
     open(d+'/run.sp','w').write(deck(p))
     open(d+'/params.json','w').write(json.dumps(p))
     if not os.path.exists(d+'/out.dat'):

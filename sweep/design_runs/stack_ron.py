@@ -10,11 +10,11 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import CORNERS, SPICEINIT, models
+from bench_by_hand import simulate
+from kit import CORNERS, models, run_folder
 
 RUNS = os.path.join("build", "design_runs", "stack_ron")
 
@@ -33,9 +33,7 @@ def main():
 
     vdd = CORNERS[options.corner][1]
     folder = os.path.join(RUNS, options.corner)
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as init:
-        init.write(SPICEINIT)
+    run_folder(folder)
     with open(os.path.join(folder, "deck.sp"), "w") as deck:
         deck.write(f"""stack on-resistance, {options.corner}
 {models(options.corner)}
@@ -55,13 +53,10 @@ print stack_ohm mid_v
 .end
 """)
 
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(run.stdout + run.stderr)
-    figures = dict(re.findall(r"(?m)^\s*(stack_ohm|mid_v) = (\S+)\s*$", run.stdout))
-    if run.returncode or len(figures) != 2:
+    returncode, _, figures = simulate(folder)
+    if returncode or not {"stack_ohm", "mid_v"} <= figures.keys():
         sys.exit(f"the operating point failed, see {folder}/run.log")
-    print(options.corner, " ".join(f"{name}={value}" for name, value in figures.items()))
+    print(options.corner, " ".join(f"{name}={figures[name]}" for name in ("stack_ohm", "mid_v")))
 
 
 if __name__ == "__main__":
